@@ -1,0 +1,45 @@
+# HAWCEN build and checks
+PYTHON ?= python3
+BUILD := build
+
+.PHONY: setup all logic centering centering-install tone test clean
+
+# tools that the machine does not bring: Python packages only (ngspice, Verilator and
+# signoff are the chip machine's own)
+setup:
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
+	@for tool in ngspice verilator signoff make; do \
+		command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+all: logic centering
+
+logic: $(BUILD)/logic/hawcen_logic.so
+
+# vlnggen names its library after the first .v source; ours are .sv, so it writes .so and we rename it
+$(BUILD)/logic/hawcen_logic.so: logic/hawcen_logic.sv logic/hawcen_logic_cosim.sv
+	rm -rf $(BUILD)/logic && mkdir -p $(BUILD)/logic
+	cp $^ $(BUILD)/logic/
+	cd $(BUILD)/logic && ngspice -b vlnggen -- --top-module hawcen_logic_cosim -Wall \
+		hawcen_logic_cosim.sv hawcen_logic.sv > vlnggen.log 2>&1
+	cd $(BUILD)/logic && test -f .so && mv .so hawcen_logic.so
+
+centering: $(BUILD)/centering/centering.spice
+
+$(BUILD)/centering/centering.spice: model/*.py netlist/integrator1.spice netlist/integrator2.spice \
+		netlist/dac_cell.spice netlist/bias.spice netlist/hawcen.spice signoff/hawcen.limits.toml
+	$(PYTHON) -m model.centering --out $(BUILD)/centering
+
+# after an intended change, the generated files are committed with their generator
+centering-install: centering
+	cp $(BUILD)/centering/centering.spice $(BUILD)/centering/trim_table.csv netlist/
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the main job: centering, a tone run at the typical corner and its plot
+tone: all
+	signoff sim signoff/hawcen.toml tone --corner tt
+	$(PYTHON) -m benches.plot_tone $(BUILD)/signoff/hawcen.sim.tone/spec/tone/tt doc/plots/tone_tt.png
+
+clean:
+	rm -rf $(BUILD)

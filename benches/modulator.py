@@ -1,0 +1,150 @@
+"""Decks around the whole modulator for the command benches (tone, spectrum)."""
+
+import csv
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 1.0 / 64e6
+FULL_SCALE_DIFF = 0.5            # input full scale, differential peak
+VCM = 0.9
+# designed DAC full scale referred to the input, differential peak: 2 R_in 7 I_unit
+DESIGN_DAC_FULL_SCALE = 2 * 10e3 * 7 * 4.5e-6
+RESET_NS = 200.0
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDD"]
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise BenchError(f"missing {', '.join(missing)}: run this under signoff")
+    return {k: os.environ[k] for k in need}
+
+
+def trim_code(corner, table=ROOT / "netlist" / "trim_table.csv"):
+    with open(table) as handle:
+        rows = [r for r in csv.reader(line for line in handle if not line.startswith("#"))]
+    header, body = rows[0], rows[1:]
+    for row in body:
+        entry = dict(zip(header, row))
+        if entry["corner"] == corner:
+            return int(entry["code"])
+    raise BenchError(f"corner {corner} is not in {table}")
+
+
+def centering_parameters(path=ROOT / "netlist" / "centering.spice"):
+    values = {}
+    for line in open(path):
+        if line.lower().startswith(".param"):
+            for item in line.split()[1:]:
+                name, value = item.split("=")
+                values[name] = value
+    for name in ("rff1_l", "rff2_l", "reld_l", "rg_l"):
+        if name not in values:
+            raise BenchError(f"{path} does not set {name}")
+    return values
+
+
+CELLS = ["dac_cell", "integrator1", "integrator2", "summing", "comparator", "quantizer", "bias"]
+
+
+def cell_includes(env):
+    """The netlist signoff gives for the bench's own cell, and the schematics of the rest."""
+    given = Path(env["SIGNOFF_NETLIST"]).read_text().lower()
+    lines = [f".include {env['SIGNOFF_NETLIST']}"]
+    for cell in CELLS:
+        if f".subckt {cell} " not in given:
+            lines.append(f".include {ROOT}/netlist/{cell}.spice")
+    return "\n".join(lines)
+
+
+def top_deck(env, stimulus, analysis, saves, code, title):
+    vdd = float(env["SIGNOFF_VDD"])
+    trims = "\n".join(f"vtrim{k} trim{k} 0 {vdd if (code >> k) & 1 else 0.0}" for k in range(6))
+    params = centering_parameters()
+    return f"""* {title}
+.include {env['SIGNOFF_HEADER']}
+{cell_includes(env)}
+.include {ROOT}/netlist/centering.spice
+{(ROOT / 'netlist' / 'hawcen.spice').read_text()}
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+vrefp_src refp_src 0 1.025
+rrefp refp_src refp 50
+vrefn_src refn_src 0 0.775
+rrefn refn_src refn 50
+vclk clk_src 0 pulse(0 {{vdd}} 0 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vddd}})
+rrst rst_src rst_n 50
+{trims}
+{stimulus}
+xdut vdda vddd 0 inp inn refp refn clk rst_n trim0 trim1 trim2 trim3 trim4 trim5
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 sum0 sum1 sum2 hawcen
++ rff1_l={params['rff1_l']} rff2_l={params['rff2_l']} reld_l={params['reld_l']} rg_l={params['rg_l']}
+* outputs loaded as by a kit buffer
+cl0 sum0 0 5f
+cl1 sum1 0 5f
+cl2 sum2 0 5f
+.control
+save {' '.join(saves)}
+{analysis}
+.endc
+.end
+"""
+
+
+def run(deck_text, name, timeout_s):
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text.replace("$ROOT", str(ROOT)))
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=timeout_s)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "error" in text.lower() and "no error" not in text.lower():
+        bad = [l for l in text.splitlines() if "error" in l.lower()][:5]
+        raise BenchError(f"ngspice failed on {deck} ({result.returncode}): {bad}")
+    return folder
+
+
+def read_table(path, columns):
+    """wrdata writes a time column before each vector; keep one time and the values."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(columns):
+        raise BenchError(f"{path} has shape {data.shape}, expected {2 * len(columns)} columns")
+    table = {"time": data[:, 0]}
+    for k, name in enumerate(columns):
+        table[name] = data[:, 2 * k + 1]
+    return table
+
+
+def sample_codes(table, start, count, vddd):
+    """Output code at each period, read 4 ns after the falling edge that registers it."""
+    times = start + np.arange(count) * PERIOD + PERIOD / 2 + 4e-9
+    if times[-1] > table["time"][-1]:
+        raise BenchError("the run ended before the last sample")
+    bits = [np.interp(times, table["time"], table[f"sum{k}"]) > vddd / 2 for k in range(3)]
+    return bits[0] * 1 + bits[1] * 2 + bits[2] * 4, times
+
+
+def fail(message):
+    print(f"bench error: {message}", file=sys.stderr)
+    sys.exit(1)

@@ -1,0 +1,1 @@
+"""Behavioural model of the HAWCEN loop: NTF synthesis, jitter, loop filter and centering."""

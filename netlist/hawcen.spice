@@ -1,0 +1,82 @@
+* HAWCEN top level: blocks, clock buffer, retiming, logic in d_cosim
+
+* clocked-CMOS negative-edge flip-flop with both outputs for one DAC element
+.subckt retime D CK CKB Q QB VDD VSS
+* master, open while CK is high
+xm1 m1 D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm2 mm CKB m1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm3 mm CK m2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm4 m2 D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* slave, open while CK is low
+xs1 s1 mm VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs2 ss CK s1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs3 ss CKB s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs4 s2 mm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* outputs: QB from one inverter, Q from two; the DAC pair tolerates one gate of skew
+xq1 QB ss VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xq2 QB ss VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
+xq3 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xq4 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
+.ends retime
+
+.subckt hawcen_inv A Y VDD VSS wp=0.84 wn=0.42
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends hawcen_inv
+
+.subckt hawcen VDDA VDDD VSS INP INN VREFP VREFN CLK RST_N
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 SUM0 SUM1 SUM2
++ rff1_l=20 rff2_l=20 reld_l=200 rg_l=900
+
+* clock buffer: ck for the comparators, ckr and ckrb for the retiming
+xck1 CLK ckn VDDA VSS hawcen_inv wp=2.52 wn=1.26
+xck2 ckn ck VDDA VSS hawcen_inv wp=7.56 wn=3.78
+xck3 ckn ckr VDDA VSS hawcen_inv wp=5.04 wn=2.52
+xck4 ckr ckrb VDDA VSS hawcen_inv wp=5.04 wn=2.52
+* estimated wire load on the clock trunks
+cwire_ck ck VSS 60f
+cwire_ckr ckr VSS 40f
+cwire_ckrb ckrb VSS 40f
+
+* reset, active high inside
+xrst RST_N rst VDDA VSS hawcen_inv wp=0.84 wn=0.42
+
+xbias VREFP VREFN ib1 ib2 ibq idacp idacn VDDA VSS bias
+
+xint1 INP INN vg1p vg1n y1p y1n y1p y1n
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 selb0 selb1 selb2 selb3 selb4 selb5 selb6
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 rst vcm ib1 idacp idacn VDDA VSS integrator1
+
+xint2 y1p y1n vg2p vg2n y2p y2n y2p y2n vg1p vg1n
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 rst vcm ib2 VDDA VSS integrator2 rg_l={rg_l}
+
+* y1 enters the sum crossed, because the first integrator inverts once more than the second
+xsum y1n y1p y2p y2n
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 selb0 selb1 selb2 selb3 selb4 selb5 selb6
++ vqp vqn VDDA VSS summing rff1_l={rff1_l} rff2_l={rff2_l} reld_l={reld_l}
+
+xq vqp vqn VREFP VREFN ck d0 d1 d2 d3 d4 d5 d6 vcm ibq VDDA VSS quantizer
+
+* logic: comparator code in, element selects and output code out
+aain [ck RST_N d6 d5 d4 d3 d2 d1 d0] [dck drst dd6 dd5 dd4 dd3 dd2 dd1 dd0] hawcen_in
+alogic [dck drst dd6 dd5 dd4 dd3 dd2 dd1 dd0]
++ [dsum2 dsum1 dsum0 dt6 dt5 dt4 dt3 dt2 dt1 dt0 ds6 ds5 ds4 ds3 ds2 ds1 ds0] hawcen_logic
+aaout [ds0 ds1 ds2 ds3 ds4 ds5 ds6] [lsel0 lsel1 lsel2 lsel3 lsel4 lsel5 lsel6] hawcen_out
+aacode [dt0 dt1 dt2 dt3 dt4 dt5 dt6 dsum0 dsum1 dsum2]
++ [THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 SUM0 SUM1 SUM2] hawcen_out
+.model hawcen_in adc_bridge(in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=50p fall_delay=50p)
+.model hawcen_out dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=100p t_fall=100p)
+* the selects leave the logic 0.4 ns after the falling edge, as a clock-to-output delay,
+* which is the retiming flip-flops' hold margin
+.model hawcen_logic d_cosim simulation="$ROOT/build/logic/hawcen_logic.so" delay=0.4n
+
+* retiming on the falling edge, then the DAC cells and ELD drivers
+xr0 lsel0 ckr ckrb sel0 selb0 VDDA VSS retime
+xr1 lsel1 ckr ckrb sel1 selb1 VDDA VSS retime
+xr2 lsel2 ckr ckrb sel2 selb2 VDDA VSS retime
+xr3 lsel3 ckr ckrb sel3 selb3 VDDA VSS retime
+xr4 lsel4 ckr ckrb sel4 selb4 VDDA VSS retime
+xr5 lsel5 ckr ckrb sel5 selb5 VDDA VSS retime
+xr6 lsel6 ckr ckrb sel6 selb6 VDDA VSS retime
+.ends hawcen

@@ -1,0 +1,40 @@
+// Drives the logic with a pseudo-random thermometer code (bubbles included) and prints
+// what it selects after each falling edge, for the Python model to check.
+`timescale 1ns / 1ps
+module tb_hawcen_logic;
+    logic       clk;
+    logic       rst_n;
+    logic [6:0] d;
+    logic [6:0] sel, therm;
+    logic [2:0] sum;
+    logic [15:0] lfsr;
+
+    hawcen_logic dut (.clk, .rst_n, .d, .sel, .therm, .sum);
+
+    always #7.8125 clk = ~clk;
+
+    initial begin
+        clk = 1'b0;
+        rst_n = 1'b0;
+        d = 7'd0;
+        lfsr = 16'hace1;
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (400) begin
+            @(posedge clk);
+            #1;
+            lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+            // mostly clean thermometer codes, every eighth one with a bubble
+            if (lfsr[2:0] == 3'd0)
+                d = lfsr[9:3];
+            else
+                d = 7'h7f >> (4'd7 - {1'b0, lfsr[6:4]});
+            #5;
+            $display("pre d=%b sel=%b", d, sel);
+            @(negedge clk);
+            #1;
+            $display("post therm=%b sum=%0d", therm, sum);
+        end
+        $finish;
+    end
+endmodule

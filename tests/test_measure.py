@@ -1,0 +1,103 @@
+import numpy as np
+import pytest
+
+from measure import sine, spectrum, waveform
+from measure.spectrum import MeasurementError
+
+
+def tone(n, bin_, amplitude, noise_rms, seed=3):
+    rng = np.random.default_rng(seed)
+    k = np.arange(n)
+    return amplitude * np.sin(2 * np.pi * bin_ * k / n) + noise_rms * rng.standard_normal(n)
+
+
+def test_sndr_known_answer():
+    n = 8192
+    amplitude, noise = 1.0, 1e-3
+    x = tone(n, 37, amplitude, noise)
+    # white noise: the band holds band/(n/2) of it
+    band = 256
+    expected = 10 * np.log10((amplitude ** 2 / 2) / (noise ** 2 * band / (n / 2)))
+    assert spectrum.sndr_db(x, 37, band) == pytest.approx(expected, abs=0.5)
+
+
+def test_sndr_sees_a_factor_of_two_in_noise():
+    n = 8192
+    a = spectrum.sndr_db(tone(n, 37, 1.0, 1e-3), 37, 256)
+    b = spectrum.sndr_db(tone(n, 37, 1.0, 2e-3), 37, 256)
+    assert a - b == pytest.approx(6.02, abs=0.6)
+
+
+def test_sndr_counts_distortion():
+    n = 4096
+    k = np.arange(n)
+    x = np.sin(2 * np.pi * 11 * k / n) + 0.01 * np.sin(2 * np.pi * 33 * k / n)
+    assert spectrum.sndr_db(x, 11, 100) == pytest.approx(40.0, abs=0.3)
+
+
+@pytest.mark.parametrize("bad", [[], np.ones((4, 32)), [1.0, np.nan] * 64])
+def test_sndr_refuses_bad_record(bad):
+    with pytest.raises(MeasurementError):
+        spectrum.sndr_db(bad, 5, 20)
+
+
+def test_sndr_refuses_tone_outside_band():
+    with pytest.raises(MeasurementError):
+        spectrum.sndr_db(tone(1024, 40, 1.0, 1e-3), 40, 20)
+
+
+def test_add_noise():
+    # equal noise powers lose 3 dB
+    assert spectrum.add_noise_db(60.0, 1.0, 1e-3) == pytest.approx(60.0 - 3.01, abs=0.01)
+    with pytest.raises(MeasurementError):
+        spectrum.add_noise_db(60.0, 0.0, 1e-3)
+
+
+def test_sine_fit_known_answer():
+    t = np.linspace(0, 4e-6, 4001)
+    y = 0.3 * np.sin(2 * np.pi * 250e3 * t + 0.5) - 0.02
+    amplitude, phase, offset = sine.fit(t, y, 250e3)
+    assert amplitude == pytest.approx(0.3, rel=1e-6)
+    assert phase == pytest.approx(0.5, abs=1e-6)
+    assert offset == pytest.approx(-0.02, abs=1e-9)
+
+
+def test_sine_fit_sign():
+    t = np.linspace(0, 4e-6, 4001)
+    _, phase, _ = sine.fit(t, -np.sin(2 * np.pi * 250e3 * t), 250e3)
+    assert abs(abs(phase) - np.pi) < 1e-6
+
+
+def test_sine_fit_refuses_mismatched_record():
+    with pytest.raises(MeasurementError):
+        sine.fit([0, 1, 2, 3], [0, 1, 2], 1.0)
+    with pytest.raises(MeasurementError):
+        sine.fit([0, 1, 2, 3], [0, 1, np.inf, 3], 1.0)
+
+
+def test_peak_share_both_signs():
+    assert waveform.peak_share([0.1, -0.2, 0.15], 0.25) == pytest.approx(80.0)
+    assert waveform.peak_share([-0.1, 0.2, -0.15], 0.25) == pytest.approx(80.0)
+    with pytest.raises(MeasurementError):
+        waveform.peak_share([], 0.25)
+
+
+def test_longest_run_top_and_bottom_in_both_orders():
+    assert waveform.longest_run([3, 7, 7, 7, 2, 0, 0, 4], 7) == 3
+    assert waveform.longest_run([3, 0, 0, 0, 2, 7, 7, 4], 7) == 3
+    assert waveform.longest_run([7, 0, 7, 0], 7) == 1
+    assert waveform.longest_run([1, 2, 3], 7) == 0
+
+
+def test_longest_run_refuses_garbled_codes():
+    with pytest.raises(MeasurementError):
+        waveform.longest_run([1, 8, 2], 7)
+    with pytest.raises(MeasurementError):
+        waveform.longest_run([1, 2.5], 7)
+
+
+def test_average_between():
+    t = np.array([0.0, 1.0, 2.0])
+    assert waveform.average_between(t, np.array([0.0, 2.0, 2.0]), 0.0, 2.0) == pytest.approx(1.5, rel=1e-4)
+    with pytest.raises(MeasurementError):
+        waveform.average_between(t, np.array([0.0, 2.0, 2.0]), 0.0, 3.0)
