@@ -40,8 +40,8 @@ vrst rst 0 0
 {sels}
 * servo for the operating point, clamped to +-1 V; the noise source is the positive input
 .nodeset v(op)=0.9 v(on)=0.9 v(vgp)=0.9 v(vgn)=0.9 v(s)=0 v(si)=0
-gservo 0 si op on 1
-csi si 0 1n
+gservo 0 si op on 1u
+csi si 0 26u
 bservo s 0 v = 1.0*tanh((6e-5*(v(op)-v(on)) + v(si))/1.0)
 esrcp inp_src vmidp s 0 0.5
 esrcn inn_src vmidn s 0 -0.5

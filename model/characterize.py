@@ -85,9 +85,10 @@ def run_deck(text, folder, name):
 def _servo(output_p, output_n, kp, ki_cap):
     # PI servo on the input: the lone integrator has no DC operating point of its own.
     # Its output is clamped to +-1 V, so that the operating point cannot hide a railed opamp
-    # behind a servo voltage of tens of volts.
+    # behind a servo voltage of tens of volts. The proportional part crosses over below
+    # 1 kHz and the integral part has its zero a decade lower.
     return f""".nodeset v({output_p})=0.9 v({output_n})=0.9 v(vgp)=0.9 v(vgn)=0.9 v(s)=0 v(si)=0
-gservo 0 si {output_p} {output_n} 1
+gservo 0 si {output_p} {output_n} 1u
 csi si 0 {ki_cap}
 bservo s 0 v = 1.0*tanh(({kp}*(v({output_p})-v({output_n})) + v(si))/1.0)
 esrcp inp_src vmidp s 0 0.5
@@ -129,7 +130,7 @@ vcm vcm_src 0 0.9
 rcm vcm_src vcm 60k
 vrst rst 0 0
 {sources}
-{_servo('op', 'on', 6e-5, '1n')}
+{_servo('op', 'on', 6e-5, '26u')}
 xdut inp inn vgp vgn op on op on {sel} {trims} rst vcm ib1 idacp idacn vdda 0 integrator1
 {loads}
 xrtest rt_a 0 0 sky130_fd_pr__res_high_po w=1.41 l={R_IN_HALF_LENGTH}
@@ -196,7 +197,7 @@ rcm vcm_src vcm 60k
 vrst rst 0 0
 vrg vrg 0 0.9
 {sources}
-{_servo('op', 'on', 2e-4, '1n')}
+{_servo('op', 'on', 2e-4, '8u')}
 xdut inp inn vgp vgn op on op on vrg vrg {trims} rst vcm ib2 vdda 0 integrator2
 rlfp op vl 6.8k
 rlfn on vl 6.8k
