@@ -12,8 +12,6 @@ ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1.0 / 64e6
 FULL_SCALE_DIFF = 0.5            # input full scale, differential peak
 VCM = 0.9
-# designed DAC full scale referred to the input, differential peak: 2 R_in 7 I_unit
-DESIGN_DAC_FULL_SCALE = 2 * 10e3 * 7 * 4.5e-6
 RESET_NS = 200.0
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -52,7 +50,7 @@ def centering_parameters(path=ROOT / "netlist" / "centering.spice"):
             for item in line.split()[1:]:
                 name, value = item.split("=")
                 values[name] = value
-    for name in ("rff1_l", "rff2_l", "reld_l", "rg_l"):
+    for name in ("rff1_l", "rff2_l", "reld_l", "rg_l", "design_full_scale", "design_transfer_250k"):
         if name not in values:
             raise BenchError(f"{path} does not set {name}")
     return values

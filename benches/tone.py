@@ -66,7 +66,8 @@ quit"""
     amp_in, _, _ = sine.fit(t[window], vin[window], frequency)
     output = (2.0 * codes - 7.0) / 7.0
     amp_out, _, _ = sine.fit(times, output, frequency)
-    expected = amp_in / mod.DESIGN_DAC_FULL_SCALE
+    design = mod.centering_parameters()
+    expected = amp_in * float(design["design_transfer_250k"]) / float(design["design_full_scale"])
     gain_error = 100.0 * abs(amp_out - expected) / expected
 
     powers = {k: waveform.average_between(t, table[k], start, stop) for k in ("ivdda", "ivddd", "irefp", "irefn")}
@@ -80,7 +81,8 @@ quit"""
     print(f"ref_current_n_ua = {-1e6 * powers['irefn']:.4f}")
     print(f"quantizer_peak_pct = {peak_pct:.3f}")
     print(f"full_scale_run = {run}")
-    print(f"gain_error_pct = {gain_error:.3f}")
+    if frequency == TONE_HZ:
+        print(f"gain_error_pct = {gain_error:.3f}")
     print(f"power_mw = {1e3 * power:.4f}")
     return 0
 

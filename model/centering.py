@@ -247,6 +247,24 @@ def choose_obg(corners):
     return best, rows
 
 
+TONE_HZ = 250e3
+
+
+def designed_gain(corner, result):
+    """Full scale from the drawn resistor ratio, and the model's signal transfer at the
+    tone frequency at this corner (input filter and loop)."""
+    from . import characterize as ch
+    from measure import sine
+    full_scale = 7.0 * 2 * poly_resistance(ch.R_IN_HALF_LENGTH, 1.41) * 0.25 / poly_resistance(ch.R_REF_LENGTH, 1.41)
+    loop = corner_loop(corner, result.codes[corner.name], result.resistors, result.r_g)
+    amplitude = 0.25 / (loop.i_fs * loop.r_in) * 10 ** (-3.0 / 20)
+    k = np.arange(16 * 256 + 600)
+    u = amplitude * np.sin(2 * np.pi * TONE_HZ * k * PERIOD)
+    run = md.simulate(loop, PERIOD, corner.delay, u)
+    fitted, _, _ = sine.fit(k[600:] * PERIOD, run.output[600:], TONE_HZ)
+    return full_scale, fitted / amplitude
+
+
 def write_outputs(best, rows, corners, errors, out):
     """netlist/centering.spice, netlist/trim_table.csv and a report, all generated."""
     result = best["result"]
@@ -257,10 +275,13 @@ def write_outputs(best, rows, corners, errors, out):
         "reld_l": squares_for(result.resistors[2], WIDTH_ELD) * WIDTH_ELD,
         "rg_l": squares_for(result.r_g, WIDTH_G) * WIDTH_G,
     }
+    full_scale, transfer = designed_gain(corners[0], result)
     spice = [f"* {stamp}",
              f"* OBG {best['obg']:.2f}; R_ff1 {result.resistors[0]:.0f}, R_ff2 {result.resistors[1]:.0f}, "
              f"R_eld {result.resistors[2]:.0f}, R_g {result.r_g:.0f} ohm at typical",
-             ".param " + " ".join(f"{k}={v:.2f}" for k, v in lengths.items())]
+             ".param " + " ".join(f"{k}={v:.2f}" for k, v in lengths.items()),
+             "* designed full scale (differential peak, V) and signal transfer at 250 kHz, for the tone bench",
+             f".param design_full_scale={full_scale:.5f} design_transfer_250k={transfer:.5f}"]
     table = [f"# {stamp}", "corner,code"] + [f"{c.name},{result.codes[c.name]}" for c in corners]
     report = [stamp, "", f"chosen OBG {best['obg']:.2f} (J + {ALPHA:g} Q, constraints at -3 dBFS: "
               f"continuous quantizer input below {100 * PEAK_LIMIT:.0f} % of the ladder, integrators below "
