@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: setup all logic centering centering-install tone test clean
+.PHONY: setup all logic centering centering-install tone test offset-record clean
 
 # tools that the machine does not bring: Python packages only (ngspice, Verilator and
 # signoff are the chip machine's own)
@@ -40,6 +40,10 @@ test:
 tone: all
 	signoff sim signoff/hawcen.toml tone --corner tt
 	$(PYTHON) -m benches.plot_tone $(BUILD)/signoff/hawcen.sim.tone/spec/tone/tt doc/plots/tone_tt.png
+
+# longer model record, kept in doc/records (design review R8)
+offset-record: all
+	$(PYTHON) -m model.offset_record
 
 clean:
 	rm -rf $(BUILD)

@@ -38,9 +38,9 @@ def main(run_folder, picture, vddd=1.8):
 
 def spectrum_plot(run_folder, picture, vddd=1.8):
     """Output spectrum of the spectrum run (1024 periods, Hann window)."""
-    from benches.spectrum import BAND_BINS, SAMPLES, TONE_BIN
+    from benches.spectrum import BAND_BINS, SAMPLES, SETTLE_S as SPECTRUM_SETTLE_S, TONE_BIN
     table = mod.read_table(Path(run_folder) / "spectrum.dat", ["inp", "inn", "sum0", "sum1", "sum2"])
-    start = mod.RESET_NS * 1e-9 + 1.0e-6
+    start = mod.RESET_NS * 1e-9 + SPECTRUM_SETTLE_S
     codes, _ = mod.sample_codes(table, start, SAMPLES, vddd)
     output = (2.0 * codes - 7.0) / 7.0
     window = np.hanning(SAMPLES)

@@ -12,7 +12,7 @@ from benches import modulator as mod
 SAMPLES = 1024
 TONE_BIN = 5                      # 312.5 kHz, coherent with 1024 samples
 BAND_BINS = 16                    # 1 MHz
-SETTLE_S = 1.0e-6
+SETTLE_S = 2.0e-6                 # the DAC gate filters settle after reset
 DBFS = -3.0
 
 

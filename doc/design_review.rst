@@ -71,8 +71,8 @@ Findings of the first review
      - serious
      - Replica CMFB drains join the first-stage outputs; a weak common-mode
        hold on the virtual grounds.
-     - Scratch run of the first integrator with the input opened (see the
-       integrator notes); the project row ``input_cut`` is pending.
+     - Project rows ``input_cut_vg``, ``input_cut_output``,
+       ``input_cut_pair`` and ``input_cut_bias`` (bench ``input_cut``).
    * - R8
      - 20 mV of comparator offset is 0.32 LSB and costs SNDR.
      - serious
@@ -150,13 +150,20 @@ Cases of the second review
      - A 0 dBFS tone near 9 MHz sees a signal gain of about +6 dB and needs
        more than the DAC can give, although it is within full scale.
      - serious
-     - See the status in ``signoff/pending``.
-     - Project row ``blocker_range`` (bench ``blocker``).
+     - Each R_in is split into two 5 kΩ halves with a 7.9 pF capacitor
+       between the midpoints, a pole at 3.9 MHz at typical, so a 9 MHz input
+       is 8 dB down; the loop model and the centering's fit include it.
+     - Project rows ``blocker_range`` and ``blocker_run`` (bench
+       ``blocker``, 0 dBFS at 9 MHz, typical).
    * - 2
      - With the input cut at ss_cold and a 5 % P/N skew, the virtual grounds
        can fall until the first opamp's input pair turns off while the
        output common mode still looks right.
      - serious
-     - The input-cut case also requires the virtual-ground common mode within
-       100 mV of 0.9 V and the input pair's current within 10 % of normal.
-     - Project row ``input_cut`` (pending).
+     - A weak common-mode hold on the virtual grounds, the CMFB replica on the
+       first-stage outputs, and the input-cut case also requires the
+       virtual-ground common mode within 100 mV of 0.9 V and the input pair's
+       current within 10 % of normal.
+     - Project rows ``input_cut_vg``, ``input_cut_output``,
+       ``input_cut_pair`` and ``input_cut_bias`` (bench ``input_cut``,
+       ss_cold and ff_hot).

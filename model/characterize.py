@@ -24,7 +24,8 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavio
 LOAD_Y1 = {"r_2": 50e3, "r_ff1": 6.8e3, "c": 60e-15}
 LOAD_Y2 = {"r_ff2": 6.8e3, "r_g": 1.0e6, "c": 60e-15}
 R_IN_HALF_LENGTH = 21.15          # um, w = 1.41, two halves a side
-R_REF_LENGTH = 119.85             # um, w = 1.41, the DAC reference resistor in the bias block
+R_REF_LENGTH = 26.95              # um, w = 0.35, the DAC reference resistor in the bias block
+R_REF_WIDTH = 0.35
 R_2 = 50e3
 C_IN = 15.8e-12                   # half circuit of the 7.9 pF input filter capacitor
 CP_G1 = 150e-15

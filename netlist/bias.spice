@@ -34,7 +34,7 @@ xmo3c IBQ VBPC O3 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=
 * reference current, X held at VREFP and Y at VREFN.
 * Both loops are Miller compensated from X and Y. Caps to the rails would leave the
 * X/Y common mode between two integrators, and it rings near 20 MHz.
-xrref X Y VSS sky130_fd_pr__res_high_po_1p41 l=119.85 $ 85 squares, 27.9k, as wide as R_in so that full scale tracks over the corners
+xrref X Y VSS sky130_fd_pr__res_high_po_0p35 l=26.95 $ 77 squares, 27.8k
 xmpx PX GAG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpxc X VBPC PX VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmnyc Y VBNC NY VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

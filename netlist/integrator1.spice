@@ -167,8 +167,10 @@ xmrpn VGN rstb FN VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd
 
 * virtual-ground common-mode hold
 * A small pair compares the VG common mode with VCM and steers a push-pull pair of
-* 0.6 uA currents into both virtual grounds. Only the common mode is corrected, and the
-* currents are kept small because their noise adds to the input resistors' noise.
+* 1.8 uA currents into both virtual grounds. Only the common mode is corrected. Each
+* side must absorb the DAC's P/N skew with the input cut (5 % of seven units is 0.8 uA
+* a side) with the low bias current of ss_cold; the devices are long so that their
+* noise stays well under the input resistors'.
 xmht ht IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; 2 uA
 xmhsp hd1 VGP ht VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; small gate load on the virtual ground
 xmhsn hd1 VGN ht VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -177,10 +179,10 @@ xmhd1 hd1 hd1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4
 xmhd2 hd2 hd2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmhm hg hd1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmhg hg hg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; long, for low noise in the sinks
-xmhkp VGP hg VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; 0.6 uA sinks
-xmhkn VGN hg VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmhop VGP hd2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98  ; 0.6 uA sources
-xmhon VGN hd2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmhkp VGP hg VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=8 ad=0.522 as=0.522 pd=4.18 ps=4.18  ; 1.8 uA sinks
+xmhkn VGN hg VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=8 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xmhop VGP hd2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3.6 l=4 ad=1.044 as=1.044 pd=7.78 ps=7.78  ; 1.8 uA sources
+xmhon VGN hd2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3.6 l=4 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
 * DAC references, wide-swing so that the reference sees the cell's own source voltage
 xmrps rp1 IDACP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=32 l=12 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=2  ; two units, low Vt keeps IDACP above 0.7 V at ss_cold
