@@ -123,6 +123,16 @@ def run(deck_text, name, timeout_s):
     return folder
 
 
+def analysis_seconds(folder, name):
+    """ngspice's own count of the analysis time, which `rusage` prints after the run."""
+    import re
+    text = (Path(folder) / f"{name}.log").read_text(errors="replace")
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    if not found:
+        raise BenchError(f"{name}.log holds no analysis time")
+    return float(found[-1])
+
+
 def read_table(path, columns):
     """wrdata writes a time column before each vector; keep one time and the values."""
     data = np.loadtxt(path)

@@ -106,6 +106,7 @@ vinn_src inn_src 0 sin({mod.VCM} {-amplitude} {frequency} 0 0 0)
 rinn inn_src inn 50"""
         saves = ["v(inp)", "v(inn)", "v(sum0)", "v(sum1)", "v(sum2)"]
         analysis = f"""tran 50p {stop + mod.PERIOD} 0 50p
+rusage
 wrdata spectrum.dat {' '.join(saves)}
 quit"""
         deck = mod.top_deck(env, stimulus, analysis, saves, code, "HAWCEN spectrum run at -3 dBFS")
@@ -113,6 +114,7 @@ quit"""
         mod.run(noise_deck(env, code), "noise", timeout_s=1800)
         table = mod.read_table(folder / "spectrum.dat", ["inp", "inn", "sum0", "sum1", "sum2"])
         noise = input_noise_rms(folder)
+        cpu = mod.analysis_seconds(folder, "spectrum")
     except (mod.BenchError, OSError, ValueError, KeyError) as error:
         mod.fail(str(error))
 
@@ -127,6 +129,8 @@ quit"""
     print(f"sndr_transient_db = {sndr_transient:.3f}")
     print(f"input_noise_uv = {1e6 * noise:.3f}")
     print(f"sndr_db = {total:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s_per_period = {cpu * mod.PERIOD / (stop + mod.PERIOD):.3f}")
     return 0
 
 

@@ -44,11 +44,13 @@ rinn inn_src inn 50"""
                    "ivdda", "ivddd", "irefp", "irefn"]
         vectors = " ".join(s for s in saves)
         analysis = f"""tran 50p {stop + mod.PERIOD} 0 50p
+rusage
 wrdata {name}.dat {vectors}
 quit"""
         deck = mod.top_deck(env, stimulus, analysis, saves, code, f"HAWCEN {name} run at {dbfs} dBFS")
         folder = mod.run(deck, name, timeout_s=3600)
         table = mod.read_table(folder / f"{name}.dat", columns)
+        cpu = mod.analysis_seconds(folder, name)
     except (mod.BenchError, OSError, ValueError) as error:
         mod.fail(str(error))
 
@@ -84,6 +86,8 @@ quit"""
     if frequency == TONE_HZ:
         print(f"gain_error_pct = {gain_error:.3f}")
     print(f"power_mw = {1e3 * power:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s_per_period = {cpu * mod.PERIOD / (stop + mod.PERIOD):.3f}")
     return 0
 
 

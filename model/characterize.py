@@ -102,6 +102,18 @@ rsrcn inn_src inn 50
 """
 
 
+def _bias_block(vdd):
+    """The bias block from the bench reference, its unused outputs into diodes."""
+    return f"""vdda vdda 0 {vdd}
+vrefp refp 0 1.025
+vrefn refn 0 0.775
+xbias refp refn ib1 ib2 ibq idacp idacn vdda 0 bias
+xloadq ibq ibq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+vcm vcm_src 0 0.9
+rcm vcm_src vcm 60k
+vrst rst 0 0"""
+
+
 def integrator1_deck(corner, folder):
     vdd = corner["vdd"]
     cells = "\n".join(f".include {ROOT}/netlist/{c}.spice" for c in ("dac_cell", "integrator1", "bias"))
@@ -121,16 +133,8 @@ cln on 0 60f"""
     text = f"""* integrator1 characterization
 {header(corner)}
 {cells}
-vdda vdda 0 {vdd}
-vrefp refp 0 1.025
-vrefn refn 0 0.775
-xbias refp refn ib1 ib2 ibq idacp idacn vdda 0 bias
-mload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8__model w=2 l=1
+{_bias_block(vdd)}
 xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xloadq ibq ibq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-vcm vcm_src 0 0.9
-rcm vcm_src vcm 60k
-vrst rst 0 0
 {sources}
 {_servo('op', 'on', 6e-5, '26u')}
 xdut inp inn vgp vgn op on op on {sel} {trims} rst vcm ib1 idacp idacn vdda 0 integrator1
@@ -152,7 +156,6 @@ quit
 .endc
 .end
 """
-    text = text.replace("mload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8__model w=2 l=1\n", "")
     return run_deck(text, folder, "integrator1")
 
 
@@ -184,19 +187,12 @@ def integrator2_deck(corner, folder):
     text = f"""* integrator2 characterization
 {header(corner)}
 {cells}
-vdda vdda 0 {vdd}
-vrefp refp 0 1.025
-vrefn refn 0 0.775
-xbias refp refn ib1 ib2 ibq idacp idacn vdda 0 bias
+{_bias_block(vdd)}
 xload1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xloadq ibq ibq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 vidn idacn_s 0 0.7
 ridn idacn idacn_s 10k
 vidp idacp_s 0 {vdd - 0.7}
 ridp idacp idacp_s 10k
-vcm vcm_src 0 0.9
-rcm vcm_src vcm 60k
-vrst rst 0 0
 vrg vrg 0 0.9
 {sources}
 {_servo('op', 'on', 2e-4, '8u')}

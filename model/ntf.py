@@ -2,6 +2,7 @@
 
 import numpy as np
 from scipy.optimize import brentq
+from scipy.signal import lfilter
 
 
 def optimal_zero_frequencies(order):
@@ -64,28 +65,18 @@ class Ntf:
 
     def impulse(self, length):
         num, den = self.polynomials()
-        h = np.zeros(length)
-        x = np.zeros(length)
-        x[0] = 1.0
-        for n in range(length):
-            acc = sum(num[k] * x[n - k] for k in range(len(num)) if n - k >= 0)
-            acc -= sum(den[k] * h[n - k] for k in range(1, len(den)) if n - k >= 0)
-            h[n] = acc / den[0]
-        return h
+        return lfilter(num, den, _unit(length))
 
     def loop_impulse(self, length):
         """Impulse response of the loop filter L = 1/NTF - 1 (from the output back to the quantizer)."""
         num, den = self.polynomials()
-        # 1/NTF - 1 = (den - num) / num
-        diff = den - num
-        l = np.zeros(length)
-        x = np.zeros(length)
-        x[0] = 1.0
-        for n in range(length):
-            acc = sum(diff[k] * x[n - k] for k in range(len(diff)) if n - k >= 0)
-            acc -= sum(num[k] * l[n - k] for k in range(1, len(num)) if n - k >= 0)
-            l[n] = acc / num[0]
-        return l
+        return lfilter(den - num, num, _unit(length))
+
+
+def _unit(length):
+    x = np.zeros(length)
+    x[0] = 1.0
+    return x
 
 
 def synthesize(order, osr, obg, optimise_zeros=True):

@@ -1,0 +1,43 @@
+import numpy as np
+import pytest
+
+from benches import modulator as mod
+
+
+def test_analysis_seconds(tmp_path):
+    (tmp_path / "run.log").write_text("No. of Data Rows : 5\nTotal analysis time (seconds) = 12.5\n")
+    assert mod.analysis_seconds(tmp_path, "run") == pytest.approx(12.5)
+    (tmp_path / "bad.log").write_text("ngspice-45 done\n")
+    with pytest.raises(mod.BenchError):
+        mod.analysis_seconds(tmp_path, "bad")
+
+
+def test_sample_codes_reads_bits_after_the_falling_edge():
+    period = mod.PERIOD
+    t = np.linspace(0, 4 * period, 4001)
+    # code 5 in period 0, code 2 in period 1 (bits change at each falling edge)
+    code = np.where(t < period * 1.5, 5, 2)
+    table = {"time": t}
+    for k in range(3):
+        table[f"sum{k}"] = 1.8 * ((code >> k) & 1)
+    codes, times = mod.sample_codes(table, 0.0, 2, 1.8)
+    assert list(codes) == [5, 2]
+    assert times[0] == pytest.approx(period / 2 + 4e-9)
+    with pytest.raises(mod.BenchError):
+        mod.sample_codes(table, 0.0, 10, 1.8)
+
+
+def test_read_table_refuses_wrong_columns(tmp_path):
+    path = tmp_path / "x.dat"
+    np.savetxt(path, np.ones((5, 4)))
+    assert mod.read_table(path, ["a", "b"])["b"][0] == 1.0
+    with pytest.raises(mod.BenchError):
+        mod.read_table(path, ["a", "b", "c"])
+
+
+def test_trim_code(tmp_path):
+    table = tmp_path / "trim.csv"
+    table.write_text("# generated\ncorner,code\ntt,27\nss_cold,8\n")
+    assert mod.trim_code("ss_cold", table) == 8
+    with pytest.raises(mod.BenchError):
+        mod.trim_code("nokit", table)

@@ -6,5 +6,5 @@ committed centering, -3 dBFS, 0.001 T jitter, DAC mismatch, supply ripple and th
 
 | offset sigma (mV) | min (dB) | median (dB) | max (dB) | draws below 64 dB |
 |---|---|---|---|---|
-| 20.0 | 53.6 | 64.2 | 68.4 | 10 of 20 |
-| 5.5 | 62.6 | 67.2 | 68.7 | 2 of 20 |
+| 20.0 | 52.5 | 63.3 | 68.7 | 11 of 20 |
+| 5.5 | 61.3 | 66.8 | 68.5 | 3 of 20 |
