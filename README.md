@@ -22,7 +22,37 @@ code differs between corners.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `signoff run signoff/hawcen.toml` at commit 4ed4d7d on the schematic
+netlists with estimated junction areas and wire loads (no layout yet), except where another run
+is named. Limits are the specification's; "model" marks a figure of the Python model.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | source |
+|---|---|---|---|---|---|---|
+| SNDR, -3 dBFS, whole modulator (sndr_transistors) | ≥ 66 dB | SPECTRUM_TT | | | | transistors, spectrum bench, with the .noise estimate of the front end |
+| continuous quantizer-input peak, -3 dBFS (quantizer_range) | ≤ 100 % | 78.1 | 70.1 | 69.5 | 74.8 | transistors, tone bench |
+| longest full-scale run (full_scale_run) | ≤ 4 | 0 | 0 | 0 | 0 | transistors, tone bench |
+| tone gain error (tone_gain) | ≤ 3 % | 0.19 | 2.23 | 2.85 | 2.11 | transistors, tone bench |
+| power while converting (power) | ≤ 7.5 mW | 3.26 | 2.11 | 2.81 | 4.91 | transistors, tone bench; the logic in d_cosim draws none (not yet estimated) |
+| supply rejection at 500 kHz, worst of 10 samples (psrr) | ≥ 46 dB | 52.8 | 51.9 | 48.9 | 50.3 | schematic, psrr bench, after trim |
+| phase margin, first opamp, differential (pm_diff) | ≥ 55° | 96.1 | 97.9 | 97.6 | 99.7 | schematic, loop1 |
+| phase margin, first opamp, common mode (pm_cmfb) | ≥ 50° | 57.5 | 57.7 | 58.9 | 57.2 | schematic, loop1 |
+| phase margin, second opamp (pm2_diff, pm2_cmfb) | ≥ 55°, ≥ 50° | 85.9, 71.9 | 87.8, 74.5 | 86.7, 74.4 | 84.4, 69.0 | schematic, loop2 |
+| DAC reference loop margin (reference_pm) | ≥ 50° | 79.6 | 80.9 | 81.2 | 80.2 | schematic, reference |
+| bias start-up (startup) | ≤ 50 µs | 0.46 | 1.47 | 0.51 | 0.45 | schematic, startup |
+| comparator delay, 10 mV (comparator_delay) | ≤ 2 ns | | 0.79 | 0.82 | | schematic, comparator |
+| comparator offset sigma, 30 samples (comparator_offset) | ≤ 20 mV | 5.5 | | | | schematic, offset |
+| SNDR with every impairment (sndr) | ≥ 64 dB | 61.6 | 61.9 | 61.7 | 61.1 | model: unmet, see signoff/pending |
+| jitter code against its closed form and the cited figures | ≤ 5 %, ≤ 10 % | 0.29, 0.32, 0.10 | | | | model, jitter bench |
+
+The project's own rows: a 0 dBFS tone at 250 kHz peaks the quantizer input at 90.1 % with
+runs of at most one full-scale code (tone_full, tt); a 0 dBFS tone at 9 MHz peaks it at 140.5 %
+(blocker, tt), which is unmet and listed in `signoff/pending`; with the input cut at ss_cold and
+ff_hot the virtual-ground common mode stays within 18 and 26 mV of 0.9 V, the output common
+mode within 5 and 11 mV, the input pair's current within 3.5 and 7.3 % and IB1 within 0.5 %
+(input_cut).
+
+The stretch rows are missed: SNDR 70 dB (model, 61.1 to 61.9 dB) and supply rejection 55 dB
+(27 of 40 samples below, schematic).
 
 ## Using it
 
@@ -53,4 +83,18 @@ CI (`.ci/run`) runs both, then `signoff run` on every configuration in `signoff/
 | `signoff/` | configurations, locked limits, pending list |
 | `doc/` | datasheet, design review table, design notes |
 
-CPU_TIME
+## Run time
+
+A whole-modulator transient costs about 3 s of CPU per clock period (3.05 s in the 0 dBFS
+tone run and 3.7 s in the 9 MHz run, ngspice's own analysis time, with eight runs sharing the
+machine's eight cores during `signoff run`). The long benches of one `signoff run` took:
+
+| bench | record | CPU |
+|---|---|---|
+| tone (each corner), tone_full | reset, 1 µs settling, one 250 kHz period: 333 periods | about 1020 s each |
+| blocker | reset, 1 µs settling, 2 µs: 205 periods | 764 s |
+| spectrum | reset, 2 µs settling, 1024 samples: 1165 periods | SPECTRUM_CPU |
+
+They run side by side, so CI's wall time is set by the spectrum run, and `signoff run` on
+`signoff/hawcen.toml` takes about SIGNOFF_WALL minutes here; that is over the 30 minutes CI aims at.
+

@@ -57,4 +57,35 @@ generated table (netlist/trim_table.csv, from `make centering`) is:
 The tone run at typical: the input, the continuous quantizer input and the output code over
 one period of a -3 dBFS, 250 kHz tone, from reset (bench tone, tt, schematic).
 
-DATASHEET_RESULTS
+![Output spectrum at typical](plots/spectrum_tt.png)
+
+The output spectrum of the spectrum run at typical: 1024 samples of the output code, Hann
+window, -3 dBFS at 312.5 kHz (bench spectrum, tt, schematic). The dashed line is the band edge.
+
+## Performance
+
+Figures from `signoff run signoff/hawcen.toml` at commit 4ed4d7d (schematic netlists).
+
+| parameter | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| SNDR at -3 dBFS, transistors with the .noise estimate | SPECTRUM_TT dB | | | | ≥ 66 dB |
+| SNDR at -3 dBFS, model with jitter, 20 mV σ offsets, DAC mismatch, noise | 61.6 dB | 61.9 dB | 61.7 dB | 61.1 dB | ≥ 64 dB (unmet) |
+| front-end noise in 1 MHz, input-referred, .noise with flicker | 47.2 µV | 49.1 µV | 54.0 µV | 44.7 µV | |
+| quantizer-input peak at -3 dBFS, continuous | 78.1 % | 70.1 % | 69.5 % | 74.8 % | ≤ 100 % |
+| gain error at 250 kHz | 0.19 % | 2.23 % | 2.85 % | 2.11 % | ≤ 3 % |
+| power | 3.26 mW | 2.11 mW | 2.81 mW | 4.91 mW | ≤ 7.5 mW at tt |
+| supply rejection at 500 kHz, worst of 10 samples | 52.8 dB | 51.9 dB | 48.9 dB | 50.3 dB | ≥ 46 dB |
+| reference pin current (each) | 0.78 µA | 0.72 µA | 0.68 µA | 0.87 µA | ≤ 1 µA (plan) |
+
+The power does not include the DWA logic, which runs inside d_cosim and draws no supply
+current in the simulation; the estimate from the hardened logic will be added with the flow.
+
+## Known limitations
+
+- The model's SNDR misses 64 dB with comparator offsets at the specification's 20 mV σ; with
+  the comparators' own 5.5 mV σ it spreads from 61.3 to 68.5 dB over 20 draws
+  (doc/records/offset_seeds.md).
+- A 0 dBFS input at 9 MHz overloads the quantizer input (140 %), although the input filter
+  keeps the DAC in range.
+- The first integrator is not laid out, and the logic has not been through the flow.
+
