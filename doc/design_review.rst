@@ -86,7 +86,8 @@ Findings of the first review
      - DAC extremes about 2 dB above input full scale (I_unit = 4.5 µA,
        R_in = 10 kΩ).
      - Project rows ``full_scale_tone_range`` and ``full_scale_tone_run``
-       (bench ``tone_full``, 0 dBFS at typical).
+       (bench ``tone_full``, 0 dBFS at typical: 90.1 % and one code in the
+       last whole run). The +1 dBFS recovery record is not made yet.
    * - R10
      - Whole-modulator runs as planned do not fit CI.
      - serious

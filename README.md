@@ -28,7 +28,7 @@ is named. Limits are the specification's; "model" marks a figure of the Python m
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| SNDR, -3 dBFS, whole modulator (sndr_transistors) | ≥ 66 dB | SPECTRUM_TT | | | | transistors, spectrum bench, with the .noise estimate of the front end |
+| SNDR, -3 dBFS, whole modulator (sndr_transistors) | ≥ 66 dB | 70.4 | | | | transistors, spectrum bench: 72.6 dB from the transient with the front end's .noise estimate (47.2 µV in 1 MHz) added |
 | continuous quantizer-input peak, -3 dBFS (quantizer_range) | ≤ 100 % | 78.1 | 70.1 | 69.5 | 74.8 | transistors, tone bench |
 | longest full-scale run (full_scale_run) | ≤ 4 | 0 | 0 | 0 | 0 | transistors, tone bench |
 | tone gain error (tone_gain) | ≤ 3 % | 0.19 | 2.23 | 2.85 | 2.11 | transistors, tone bench |
@@ -93,8 +93,8 @@ machine's eight cores during `signoff run`). The long benches of one `signoff ru
 |---|---|---|
 | tone (each corner), tone_full | reset, 1 µs settling, one 250 kHz period: 333 periods | about 1020 s each |
 | blocker | reset, 1 µs settling, 2 µs: 205 periods | 764 s |
-| spectrum | reset, 2 µs settling, 1024 samples: 1165 periods | SPECTRUM_CPU |
+| spectrum | reset, 2 µs settling, 1024 samples: 1165 periods | about 2250 s (wall time of the run, which had a core to itself) |
 
 They run side by side, so CI's wall time is set by the spectrum run, and `signoff run` on
-`signoff/hawcen.toml` takes about SIGNOFF_WALL minutes here; that is over the 30 minutes CI aims at.
+`signoff/hawcen.toml` takes about 38 minutes here; that is over the 30 minutes CI aims at.
 

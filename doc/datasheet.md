@@ -68,7 +68,7 @@ Figures from `signoff run signoff/hawcen.toml` at commit 4ed4d7d (schematic netl
 
 | parameter | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| SNDR at -3 dBFS, transistors with the .noise estimate | SPECTRUM_TT dB | | | | ≥ 66 dB |
+| SNDR at -3 dBFS, transistors with the .noise estimate | 70.4 dB | | | | ≥ 66 dB |
 | SNDR at -3 dBFS, model with jitter, 20 mV σ offsets, DAC mismatch, noise | 61.6 dB | 61.9 dB | 61.7 dB | 61.1 dB | ≥ 64 dB (unmet) |
 | front-end noise in 1 MHz, input-referred, .noise with flicker | 47.2 µV | 49.1 µV | 54.0 µV | 44.7 µV | |
 | quantizer-input peak at -3 dBFS, continuous | 78.1 % | 70.1 % | 69.5 % | 74.8 % | ≤ 100 % |
