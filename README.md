@@ -52,11 +52,11 @@ mode within 5 and 11 mV, the input pair's current within 3.5 and 7.3 % and IB1 w
 (input_cut).
 
 The stretch rows are missed: SNDR 70 dB (model, 61.1 to 61.9 dB) and supply rejection 55 dB
-(27 of 40 samples below, schematic).
+(26 of 40 samples below, schematic).
 
 ## Using it
 
-The project needs the chip machine's tools (ngspice 45, Verilator, Yosys, Magic, netgen) and
+The project needs the chip machine's tools (ngspice 45 with its vlnggen script, and Verilator) and
 the sign-off command `signoff`, which judges every figure against the locked limits in
 `signoff/*.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending` with its reason.
@@ -71,6 +71,17 @@ Two commands do the work on a fresh machine:
 CI (`.ci/run`) runs both, then `signoff run` on every configuration in `signoff/` and prints
 `signoff/pending`.
 
+## Design centering
+
+`make centering` simulates the first and second integrators (with the bias block) and the
+retiming path at each locked corner, fits each opamp's small-signal circuit (gain, two poles,
+output resistance) to the simulated integrator transfer, measures the capacitor banks, the DAC
+full scale and the loop delay, and then chooses the NTF and fits R_ff1, R_ff2, R_eld and R_g
+common to all corners with one trim code per corner (`model/centering.py`). It writes
+`build/centering/centering.spice`, `trim_table.csv` and `report.txt`. The committed copies in
+`netlist/` say that they are generated; `signoff run` compares them with the rebuilt ones, and
+`make centering-install` copies a new result in after an intended change.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -81,7 +92,7 @@ CI (`.ci/run`) runs both, then `signoff run` on every configuration in `signoff/
 | `measure/` | SNDR, sine fit, peaks and runs, used by the benches |
 | `benches/` | ngspice decks and the command benches of the whole modulator |
 | `signoff/` | configurations, locked limits, pending list |
-| `doc/` | datasheet, design review table, design notes |
+| `doc/` | datasheet, design review table, design notes, model records |
 
 ## Run time
 
