@@ -75,7 +75,7 @@ Figures from `signoff run signoff/hawcen.toml` at commit 4ed4d7d (schematic netl
 | gain error at 250 kHz | 0.19 % | 2.23 % | 2.85 % | 2.11 % | ≤ 3 % |
 | power | 3.26 mW | 2.11 mW | 2.81 mW | 4.91 mW | ≤ 7.5 mW at tt |
 | supply rejection at 500 kHz, worst of 10 samples | 52.8 dB | 51.9 dB | 48.9 dB | 50.3 dB | ≥ 46 dB |
-| reference pin current (each) | 0.78 µA | 0.72 µA | 0.68 µA | 0.87 µA | ≤ 1 µA (plan) |
+| reference pin current (each) | 0.78 µA | 0.72 µA | 0.68 µA | 0.87 µA | design target ≤ 1 µA |
 
 The power does not include the DWA logic, which runs inside d_cosim and draws no supply
 current in the simulation; the estimate from the hardened logic will be added with the flow.
