@@ -96,16 +96,16 @@ common to all corners with one trim code per corner (`model/centering.py`). It w
 
 ## Run time
 
-A whole-modulator transient costs about 3 s of CPU per clock period (3.05 s in the 0 dBFS
-tone run and 3.7 s in the 9 MHz run, ngspice's own analysis time, with eight runs sharing the
-machine's eight cores during `signoff run`). The long benches of one `signoff run` took:
+A whole-modulator transient costs 1.5 to 2.6 s of CPU per clock period (ngspice's own
+analysis time, printed by each bench as `cpu_s_per_period`). In one CI run of `.ci/run` on a
+clean clone (8 cores, benches side by side) the long benches took:
 
 | bench | record | CPU |
 |---|---|---|
-| tone (each corner), tone_full | reset, 1 µs settling, one 250 kHz period: 333 periods | about 1020 s each |
-| blocker | reset, 1 µs settling, 2 µs: 205 periods | 764 s |
-| spectrum | reset, 2 µs settling, 1024 samples: 1165 periods | about 2250 s (wall time of the run, which had a core to itself) |
+| tone, each corner | reset, 1 µs settling, one 250 kHz period: 334 periods | 706 to 767 s |
+| tone_full | as tone, 0 dBFS | 672 s |
+| blocker | reset, 1 µs settling, 2 µs: 206 periods | 543 s |
+| spectrum | reset, 2 µs settling, 1024 samples: 1166 periods | 1742 s |
 
-They run side by side, so CI's wall time is set by the spectrum run, and `signoff run` on
-`signoff/hawcen.toml` takes about 38 minutes here; that is over the 30 minutes CI aims at.
-
+CI's wall time is set by the spectrum run: `signoff run` on `signoff/hawcen.toml` took 29
+minutes and the whole of `.ci/run` 32 minutes, just over the 30 minutes CI aims at.
