@@ -1,7 +1,7 @@
 Design review of the HAWCEN plan
 ================================
 
-The plan was reviewed before design work, and a second set of cases was taken
+The plan went through a design review before design work, and a second set of cases was taken
 along with the first circuits. Each finding below names the case that breaks the
 plan, how bad it is, what was changed, and the test or run that now covers it.
 "Pending" means the covering part is not built yet; such items are listed in
