@@ -23,7 +23,8 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavio
 # bench loads that stand for the next stages, at their design values
 LOAD_Y1 = {"r_2": 50e3, "r_ff1": 6.8e3, "c": 60e-15}
 LOAD_Y2 = {"r_ff2": 6.8e3, "r_g": 1.0e6, "c": 60e-15}
-R_IN_HALF_LENGTH = 21.15          # um, w = 1.41, two halves a side
+R_IN_HALF_LENGTH = 21.15          # um, two halves a side
+R_IN_WIDTH = 1.41
 R_REF_LENGTH = 26.95              # um, w = 0.35, the DAC reference resistor in the bias block
 R_REF_WIDTH = 0.35
 R_2 = 50e3
@@ -139,7 +140,7 @@ xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 {_servo('op', 'on', 6e-5, '26u')}
 xdut inp inn vgp vgn op on op on {sel} {trims} rst vcm ib1 idacp idacn vdda 0 integrator1
 {loads}
-xrtest rt_a 0 0 sky130_fd_pr__res_high_po w=1.41 l={R_IN_HALF_LENGTH}
+xrtest rt_a 0 0 sky130_fd_pr__res_high_po w={R_IN_WIDTH} l={R_IN_HALF_LENGTH}
 vrtest rt_a 0 1
 .control
 shell rm -f offsets.txt
@@ -319,7 +320,7 @@ def characterize(corner, folder):
     fs_high = figures["fs_high"][0] - figures["fs_high"][1]
     fs_low = figures["fs_low"][0] - figures["fs_low"][1]
     from .centering import poly_resistance
-    r_half = poly_resistance(R_IN_HALF_LENGTH, 1.41)
+    r_half = poly_resistance(R_IN_HALF_LENGTH, R_IN_WIDTH)
     r_factor = 1.0 / abs(figures["r_in_test"][0]) / r_half
     r_in = 2 * r_half * r_factor
     fits = {}

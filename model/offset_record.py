@@ -28,10 +28,7 @@ def main(out="doc/records/offset_seeds.md", work="build/offset_record"):
              "| offset sigma (mV) | min (dB) | median (dB) | max (dB) | draws below 64 dB |",
              "|---|---|---|---|---|"]
     for sigma in SIGMAS_V:
-        saved = sb.OFFSET_SIGMA_V
-        sb.OFFSET_SIGMA_V = sigma
-        values = np.array([sb.sndr(loop, measured, seed, 45e-6)[0] for seed in range(1, DRAWS + 1)])
-        sb.OFFSET_SIGMA_V = saved
+        values = np.array([sb.sndr(loop, measured, seed, 45e-6, sigma)[0] for seed in range(1, DRAWS + 1)])
         lines.append(f"| {1e3 * sigma:.1f} | {values.min():.1f} | {np.median(values):.1f} | {values.max():.1f} | "
                      f"{int(np.sum(values < 64.0))} of {DRAWS} |")
     Path(out).parent.mkdir(parents=True, exist_ok=True)

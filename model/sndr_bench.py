@@ -53,7 +53,7 @@ def front_end_noise(code):
     return spectrum.input_noise_rms(folder)
 
 
-def sndr(loop, corner, seed, noise_rms_v):
+def sndr(loop, corner, seed, noise_rms_v, offset_sigma_v=OFFSET_SIGMA_V):
     rng = np.random.default_rng(seed)
     full_scale_in = loop.i_fs * loop.r_in              # per side, volts, at u = 1
     amplitude = 0.25 / full_scale_in * 10 ** (DBFS / 20)
@@ -61,7 +61,7 @@ def sndr(loop, corner, seed, noise_rms_v):
     u = amplitude * np.sin(2 * np.pi * TONE_BIN * k / SAMPLES)
     impairments = md.Impairments(
         jitter_rms=JITTER,
-        offsets=rng.standard_normal(md.ELEMENTS) * OFFSET_SIGMA_V / md.FULL_SCALE_V,
+        offsets=rng.standard_normal(md.ELEMENTS) * offset_sigma_v / md.FULL_SCALE_V,
         element_errors=rng.standard_normal(md.ELEMENTS) * ELEMENT_SIGMA,
         # white over the Nyquist band, so that the band holds the .noise figure
         noise_rms=noise_rms_v * np.sqrt(ce.OSR) / 2 / full_scale_in,
