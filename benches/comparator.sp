@@ -5,6 +5,8 @@ comparator delay at the outermost thresholds, 10 mV overdrive
 .param vcm=0.9 thr=0.1875 vod=0.01 per=15.625n t0=2n
 .csparam per={per}
 .csparam t0={t0}
+.csparam vcm={vcm}
+.csparam thr={thr}
 .csparam vhalf={vdd/2}
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -21,22 +23,26 @@ xbn2 clk clkb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 vbias vbias 0 {vdd}
 ib vbias ibias 10u
 
-* Decisions 0 to 5 sit on the +thr threshold and 6 to 11 on -thr. The overdrive
-* alternates sign every period, so OUT toggles once per decision.
+* The overdrive alternates sign every period, so OUT toggles once per decision.
+* One run sits on +thr, the next on -thr.
 vipc vip1 0 {vcm}
-vipt vip2 vip1 pwl(0 {thr/2} {t0+6*per-4n} {thr/2} {t0+6*per-3.9n} {-thr/2})
+vipt vip2 vip1 {thr/2}
 vipo vips vip2 pulse({-vod/2} {vod/2} {t0+per-4n} 100p 100p {per-100p} {2*per})
 vinc vin1 0 {vcm}
-vint vin2 vin1 pwl(0 {-thr/2} {t0+6*per-4n} {-thr/2} {t0+6*per-3.9n} {thr/2})
+vint vin2 vin1 {-thr/2}
 vino vins vin2 pulse({vod/2} {-vod/2} {t0+per-4n} 100p 100p {per-100p} {2*per})
-vrp vrps 0 pwl(0 {vcm+thr/2} {t0+6*per-4n} {vcm+thr/2} {t0+6*per-3.9n} {vcm-thr/2})
-vrn vrns 0 pwl(0 {vcm-thr/2} {t0+6*per-4n} {vcm-thr/2} {t0+6*per-3.9n} {vcm+thr/2})
+vrp vrps 0 {vcm+thr/2}
+vrn vrns 0 {vcm-thr/2}
 
-* summing node and ladder tap impedances
+* summing node impedance
 rip vips vip 2k
 rin vins vin 2k
+
+* ladder taps with their decoupling, as in the quantizer
 rrp vrps vrp 30k
 rrn vrns vrn 30k
+xctp vrp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xctn vrn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 xdut vip vin vrp vrn clk out outb ibias vdda 0 comparator
 
@@ -49,71 +55,98 @@ cwire_out out 0 5f
 cwire_outb outb 0 5f
 
 .control
-save clk out outb vip vin vips vins vrp vrn vrps vrns vdda#branch
-tran 10p 192n 0 20p
-let kickp = abs(v(vip)-v(vips))
-let kickn = abs(v(vin)-v(vins))
-let kickd = abs(v(vip)-v(vin)-v(vips)+v(vins))
-
-* delay and decision of every period after the first
+save clk out outb vip vin vips vins vrp vrn vdda#branch
 let worst = 0
 let wrong = 0
 let kick = 0
 let kickdiff = 0
-let k = 1
-while k < 12
-  let tedge = t0 + k*per
-  let tw = tedge - 1n
-  let tchk = tedge + 7n
-  let tk1 = tedge - 3n
-  let tk2 = tedge + 8.5n
-  * a failed meas keeps the old value, so a negative dly flags a missing crossing
-  let dly = -1
-  meas tran dly trig v(clk) val=$&vhalf rise=1 td=$&tw targ v(out) val=$&vhalf cross=1 td=$&tw
-  meas tran vout find v(out) at=$&tchk
-  meas tran voutb find v(outb) at=$&tchk
-  meas tran kp max kickp from=$&tk1 to=$&tk2
-  meas tran kn max kickn from=$&tk1 to=$&tk2
-  meas tran kd max kickd from=$&tk1 to=$&tk2
-  let up = (k - 2*floor(k/2))
-  if up = 1
-    if vout < vhalf
-      let wrong = wrong + 1
-    end
-    if voutb > vhalf
-      let wrong = wrong + 1
-    end
-  else
-    if vout > vhalf
-      let wrong = wrong + 1
-    end
-    if voutb < vhalf
-      let wrong = wrong + 1
-    end
-  end
-  if dly < 0
-    let wrong = wrong + 1
-  end
-  if dly > per/2
-    let wrong = wrong + 1
-  end
-  if dly > worst
-    let worst = dly
-  end
-  if kp > kick
-    let kick = kp
-  end
-  if kn > kick
-    let kick = kn
-  end
-  if kd > kickdiff
-    let kickdiff = kd
-  end
-  let k = k + 1
-end
+let kickref = 0
+let iddsum = 0
+let side = 0
+while side < 2
+  let sign = 1 - 2*side
+  let hp = sign*thr/2
+  let hn = -sign*thr/2
+  let rp = vcm + sign*thr/2
+  let rn = vcm - sign*thr/2
+  alter vipt dc = $&hp
+  alter vint dc = $&hn
+  alter vrp dc = $&rp
+  alter vrn dc = $&rn
+  tran 10p 112n 0 20p
 
-* supply current over whole periods
-meas tran idd avg vdda#branch from=$&t0 to=$&tedge
+  let kickp = abs(v(vip)-v(vips))
+  let kickn = abs(v(vin)-v(vins))
+  let kickd = abs(v(vip)-v(vin)-v(vips)+v(vins))
+  let kickr = abs(v(vrp)-v(vrn)-2*sign*thr/2)
+
+  * delay and decision of every period after the first
+  let k = 1
+  while k < 7
+    let tedge = t0 + k*per
+    let tw = tedge - 1n
+    let tchk = tedge + 7n
+    let tk1 = tedge - 3n
+    let tk2 = tedge + 8.5n
+    * a failed meas keeps the old value, so a negative dly flags a missing crossing
+    let dly = -1
+    meas tran dly trig v(clk) val=$&vhalf rise=1 td=$&tw targ v(out) val=$&vhalf cross=1 td=$&tw
+    meas tran vout find v(out) at=$&tchk
+    meas tran voutb find v(outb) at=$&tchk
+    meas tran kp max kickp from=$&tk1 to=$&tk2
+    meas tran kn max kickn from=$&tk1 to=$&tk2
+    meas tran kd max kickd from=$&tk1 to=$&tk2
+    meas tran kr max kickr from=$&tk1 to=$&tk2
+    let up = (k - 2*floor(k/2))
+    if up = 1
+      if vout < vhalf
+        let wrong = wrong + 1
+      end
+      if voutb > vhalf
+        let wrong = wrong + 1
+      end
+    else
+      if vout > vhalf
+        let wrong = wrong + 1
+      end
+      if voutb < vhalf
+        let wrong = wrong + 1
+      end
+    end
+    if dly < 0
+      let wrong = wrong + 1
+    end
+    if dly > per/2
+      let wrong = wrong + 1
+    end
+    if dly > worst
+      let worst = dly
+    end
+    if kp > kick
+      let kick = kp
+    end
+    if kn > kick
+      let kick = kn
+    end
+    if kd > kickdiff
+      let kickdiff = kd
+    end
+    if kr > kickref
+      let kickref = kr
+    end
+    let k = k + 1
+  end
+
+  * supply current over whole periods
+  let idd = 1
+  meas tran idd avg vdda#branch from=$&t0 to=$&tedge
+  if idd > 0
+    echo "supply current not measured"
+    quit 1
+  end
+  let iddsum = iddsum + idd
+  let side = side + 1
+end
 
 if wrong > 0
   echo "wrong or unmeasured decisions: $&wrong"
@@ -122,10 +155,12 @@ end
 let delay_ns = worst*1e9
 let kick_mv = kick*1e3
 let kickdiff_mv = kickdiff*1e3
-let idd_ua = -idd*1e6
+let kickref_mv = kickref*1e3
+let idd_ua = -iddsum/2*1e6
 echo "delay_ns = $&delay_ns"
 echo "kickback_mv = $&kick_mv"
 echo "kickback_diff_mv = $&kickdiff_mv"
+echo "kickback_ref_mv = $&kickref_mv"
 echo "idd_ua = $&idd_ua"
 .endc
 .end

@@ -32,7 +32,10 @@ def environment():
     return {k: os.environ[k] for k in need}
 
 
-def trim_code(corner, table=ROOT / "netlist" / "trim_table.csv"):
+def trim_code(corner, table=None):
+    # the crossings record runs corners that the generated table does not hold, and
+    # points HAWCEN_TRIM_TABLE at a table of its own
+    table = table or os.environ.get("HAWCEN_TRIM_TABLE") or ROOT / "netlist" / "trim_table.csv"
     with open(table) as handle:
         rows = [r for r in csv.reader(line for line in handle if not line.startswith("#"))]
     header, body = rows[0], rows[1:]

@@ -20,7 +20,7 @@ xbn2 clk clkb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 vbias vbias 0 {vdd}
 ib vbias ibias 10u
 
-* signal pair through the summing node, reference through the ladder tap
+* signal pair through the summing node, reference through the decoupled ladder tap
 vip vips 0 {vcm+thr/2}
 vin vins 0 {vcm-thr/2}
 rip vips vip 2k
@@ -29,6 +29,8 @@ vrp vrps 0 {vcm+thr/2}
 vrn vrns 0 {vcm-thr/2}
 rrp vrps vrp 30k
 rrn vrns vrn 30k
+xctp vrp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xctn vrn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 xdut vip vin vrp vrn clk out outb ibias vdda 0 comparator
 

@@ -168,3 +168,103 @@ Cases of the second review
      - Project rows ``input_cut_vg``, ``input_cut_output``,
        ``input_cut_pair`` and ``input_cut_bias`` (bench ``input_cut``,
        ss_cold and ff_hot).
+
+Cases of the third review
+-------------------------
+
+This review read the landed netlists and benches against the rule that a bench feeds its
+block as the chip does, and ran each block's shortest bench at the crossed corners. Figures
+are from ``signoff sim`` on the schematic unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The supply-rejection bench fed the first integrator from ideal bias
+       currents; with the bias cell in place the rejection at 500 kHz was
+       26.5 dB at tt. The upper DAC reference loop's Miller capacitor held
+       the PMOS gates to VREFP, so IDACP carried 0.18 V/V of VDDA.
+     - serious
+     - Upper loop compensated to VDDA, cascodes in the fixed-gm core,
+       cascode-gate generators retuned
+       (``doc/notes/bias-supply-rejection.md``). Not yet met: 45.7 dB in
+       one sample at ss_hot and 45.9 dB at ss_cold, and one ff_hot sample
+       trips the bench's common-mode check (the first opamp's output common
+       mode has about 24 mV sigma with mismatch).
+     - Locked row ``psrr`` on the rebuilt bench ``psrr`` (bias cell, VCM
+       from the ladder, the next stage as at the top level, the corner's
+       trim code); listed in ``signoff/pending``.
+   * - 2
+     - The model's SNDR missed 64 dB because comparator offsets make the
+       quantizer steps uneven (5.5 mV sigma).
+     - serious
+     - The comparator was resized for offset: more preamp gain, larger
+       reference pair, single tail devices (5.48 to 3.6 mV sigma at the
+       outer threshold, ``doc/notes/comparator-offset.md``). Sizing stops
+       there within the 25 fF input budget; a per-comparator trim is the
+       next lever.
+     - Locked rows ``comparator_offset`` and ``sndr`` (10 samples at every
+       corner, each with its own simulated thresholds);
+       ``make offset-record`` keeps the SNDR against offset sigma.
+   * - 3
+     - The model switched the DAC on a T/8 grid (0.625 T run against a
+       0.568 T fit), drew offsets at the 20 mV limit, injected supply
+       ripple through the 46 dB limit at the input and used one seed at
+       every corner.
+     - serious
+     - Exact switching edge, one pulse-invariant step a period, and each
+       sample's thresholds, DAC units and supply coupling from its own
+       simulations (``doc/notes/model-sample-parameters.md``).
+     - Unit tests compare the one-step and sub-stepped codes; bench
+       ``model`` prints the figures it used.
+   * - 4
+     - The start-up bench left out the DAC gate filters (10 µs time
+       constant), so the DAC current needed about 59 µs.
+     - serious
+     - The filter resistors are shorted while RST is asserted
+       (``doc/notes/integrator1-dac-filter-startup.md``); RST_N must be low
+       for 15 µs after the supply ramp.
+     - Locked row ``startup`` on the rebuilt bench ``startup`` (bias cell
+       loaded by both integrators, the summing network and the quantizer, a
+       DAC unit judged).
+   * - 5
+     - At ff_hot the first opamp's PMOS cascodes went into triode by 99 mV
+       at 0.6 V differential output, and the DAC sink kept 20 mV.
+     - serious
+     - Long, wide output devices and long output sinks in the first opamp,
+       less voltage on its loads and input pair
+       (``doc/notes/integrator1-ota-headroom.md``); DAC cascode generators
+       retuned (``doc/notes/integrator1-dac-headroom.md``).
+     - Project rows ``headroom_ota1`` and ``headroom_dac`` (bench
+       ``headroom``, every corner); ``make crossings`` runs the bench at the
+       crossed corners.
+   * - 6
+     - Crossed corners (sf and fs at both temperatures and supplies, ss cold
+       with low resistors and capacitors, ff hot at 1.62 V, tt with split
+       resistors and capacitors) were never run.
+     - moderate
+     - ``make crossings`` runs every block's shortest bench there with the
+       centering's trim code (``doc/records/crossings.md``).
+     - The record; what it finds is listed in ``signoff/pending``.
+   * - 7
+     - A 0 dBFS tone at 9 MHz peaked the quantizer input at 140.5 %.
+     - serious
+     - Second input pole: R_in in thirds with a capacitor across each
+       inner pair of nodes (``doc/notes/blocker-second-pole.md``).
+     - Project row ``blocker_range`` (bench ``blocker``).
+   * - 8
+     - The drawn core did not exist, and its schematic carried ideal wire
+       capacitors.
+     - serious
+     - First layout of the first integrator by ``layout/integrator1.py``
+       (``doc/notes/integrator1-layout.md``); the wire estimates moved to
+       the top level.
+     - ``signoff run signoff/integrator1.toml``: DRC, LVS, extraction,
+       ``pm_diff`` on the extracted netlist and the planted fault
+       ``tests/faults/layout_dummy_nets.patch``.

@@ -255,7 +255,7 @@ def designed_gain(corner, result):
     tone frequency at this corner (input filter and loop)."""
     from . import characterize as ch
     from measure import sine
-    full_scale = 7.0 * 2 * poly_resistance(ch.R_IN_HALF_LENGTH, ch.R_IN_WIDTH) * 0.25 / poly_resistance(ch.R_REF_LENGTH, ch.R_REF_WIDTH)
+    full_scale = 7.0 * ch.R_IN_PARTS * poly_resistance(ch.R_IN_PART_LENGTH, ch.R_IN_WIDTH) * 0.25 / poly_resistance(ch.R_REF_LENGTH, ch.R_REF_WIDTH)
     loop = corner_loop(corner, result.codes[corner.name], result.resistors, result.r_g)
     amplitude = 0.25 / (loop.i_fs * loop.r_in) * 10 ** (-3.0 / 20)
     k = np.arange(16 * 256 + 600)

@@ -23,18 +23,19 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavio
 # bench loads that stand for the next stages, at their design values
 LOAD_Y1 = {"r_2": 50e3, "r_ff1": 6.8e3, "c": 60e-15}
 LOAD_Y2 = {"r_ff2": 6.8e3, "r_g": 1.0e6, "c": 60e-15}
-R_IN_HALF_LENGTH = 21.15          # um, two halves a side
+R_IN_PART_LENGTH = 14.1           # um, three parts a side
+R_IN_PARTS = 3
 R_IN_WIDTH = 1.41
 R_REF_LENGTH = 26.95              # um, w = 0.35, the DAC reference resistor in the bias block
 R_REF_WIDTH = 0.35
 R_2 = 50e3
-C_IN = 15.8e-12                   # half circuit of the 7.9 pF input filter capacitor
+C_IN = 15.8e-12                   # half circuit of each 7.9 pF input filter capacitor
 CP_G1 = 150e-15
 CP_G2 = 80e-15
-# the comparators' preamp has its pole at 190 to 290 MHz, a group delay of about 0.7 ns
-# (AC runs of the comparator at four corners); the decision sees the quantizer input
-# that much late, which adds to the loop delay
-PREAMP_DELAY = 0.7e-9
+# the comparators' preamp has its pole at 121 to 198 MHz, a group delay of 0.98 to 1.44 ns
+# (AC runs of the comparator at the four corners, 1.14 ns at tt); the decision sees the
+# quantizer input that much late, which adds to the loop delay
+PREAMP_DELAY = 1.14e-9
 FREQUENCIES = np.logspace(4, np.log10(3e8), 50)
 
 
@@ -140,7 +141,7 @@ xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 {_servo('op', 'on', 6e-5, '26u')}
 xdut inp inn vgp vgn op on op on {sel} {trims} rst vcm ib1 idacp idacn vdda 0 integrator1
 {loads}
-xrtest rt_a 0 0 sky130_fd_pr__res_high_po w={R_IN_WIDTH} l={R_IN_HALF_LENGTH}
+xrtest rt_a 0 0 sky130_fd_pr__res_high_po w={R_IN_WIDTH} l={R_IN_PART_LENGTH}
 vrtest rt_a 0 1
 .control
 shell rm -f offsets.txt
@@ -227,15 +228,17 @@ rclk clk_src clk 50
 xck1 clk ckn vdda 0 hawcen_inv wp=2.52 wn=1.26
 xck3 ckn ckr vdda 0 hawcen_inv wp=5.04 wn=2.52
 xck4 ckr ckrb vdda 0 hawcen_inv wp=5.04 wn=2.52
-vd d 0 pulse(0 {vdd} 2n 100p 100p {PERIOD} {2 * PERIOD})
+* D is low at the first falling edge, so Q starts low whatever the operating point left in
+* the flip-flop, and high at the second, which is the edge measured
+vd d 0 pulse(0 {vdd} {PERIOD + 2e-9} 100p 100p {PERIOD} {2 * PERIOD})
 xr d ckr ckrb q qb vdda 0 retime
 * one DAC cell's switch gates and one ELD inverter, as gate load
 cq q 0 15f
 cqb qb 0 15f
 .control
 tran 10p {4 * PERIOD}
-meas tran t_clk when v(clk)={vdd / 2} fall=1
-meas tran t_q when v(q)={vdd / 2} rise=1
+meas tran t_clk when v(clk)={vdd / 2} fall=2
+meas tran t_q when v(q)={vdd / 2} rise=1 td={PERIOD + 2e-9}
 echo "delay = $&t_clk $&t_q" > delay.txt
 quit
 .endc
@@ -245,24 +248,25 @@ quit
 
 
 def transfer_model(freqs, r_in, c, cp, opamp, g_load, c_load, c_in=0.0):
-    """Half-circuit of one integrator: y / u. With c_in, R_in is in two halves with
-    c_in from their midpoint to ground."""
+    """Half-circuit of one integrator: y / u. R_in is in thirds, with c_in from each
+    inner node to ground (none for c_in = 0)."""
     out = np.zeros(len(freqs), dtype=complex)
     w1 = 2 * np.pi * opamp.pole1_hz
     w2 = 2 * np.pi * opamp.pole2_hz
-    g_half = 2.0 / r_in
+    g = 3.0 / r_in
     for k, f in enumerate(freqs):
         s = 2j * np.pi * f
-        # unknowns m, g, y, a, e
+        # unknowns m2, m, g, y, a, e
         m = np.array([
-            [2 * g_half + s * c_in, -g_half, 0, 0, 0],
-            [-g_half, g_half + s * (c + cp), -s * c, 0, 0],
-            [0, -s * c, s * (c + c_load) + 1 / opamp.rout + g_load, 0, -1 / opamp.rout],
-            [0, w1 * opamp.gain, 0, s + w1, 0],
-            [0, 0, 0, -w2, s + w2],
+            [2 * g + s * c_in, -g, 0, 0, 0, 0],
+            [-g, 2 * g + s * c_in, -g, 0, 0, 0],
+            [0, -g, g + s * (c + cp), -s * c, 0, 0],
+            [0, 0, -s * c, s * (c + c_load) + 1 / opamp.rout + g_load, 0, -1 / opamp.rout],
+            [0, 0, w1 * opamp.gain, 0, s + w1, 0],
+            [0, 0, 0, 0, -w2, s + w2],
         ])
-        rhs = np.array([g_half, 0, 0, 0, 0])
-        out[k] = np.linalg.solve(m, rhs)[2]
+        rhs = np.array([g, 0, 0, 0, 0, 0])
+        out[k] = np.linalg.solve(m, rhs)[3]
     return out
 
 
@@ -320,9 +324,9 @@ def characterize(corner, folder):
     fs_high = figures["fs_high"][0] - figures["fs_high"][1]
     fs_low = figures["fs_low"][0] - figures["fs_low"][1]
     from .centering import poly_resistance
-    r_half = poly_resistance(R_IN_HALF_LENGTH, R_IN_WIDTH)
-    r_factor = 1.0 / abs(figures["r_in_test"][0]) / r_half
-    r_in = 2 * r_half * r_factor
+    r_part = poly_resistance(R_IN_PART_LENGTH, R_IN_WIDTH)
+    r_factor = 1.0 / abs(figures["r_in_test"][0]) / r_part
+    r_in = R_IN_PARTS * r_part * r_factor
     fits = {}
     for stage, tag, cp, load, c_in in (
             ("1", "i1", CP_G1, 1 / (LOAD_Y1["r_2"] * r_factor) + 1 / (LOAD_Y1["r_ff1"]), C_IN * corner_cap(corner)),
@@ -336,6 +340,9 @@ def characterize(corner, folder):
             caps[code] = (opamp, c, error)
         fits[stage] = caps
     t_clk, t_q = read_figures(folder / "delay" / "delay.txt")["delay"]
+    if not 0.0 < t_q - t_clk < PERIOD / 2:
+        raise CharacterizationError(f"{corner['name']}: retiming delay {1e9 * (t_q - t_clk):.2f} ns is not "
+                                    f"the measured edge's")
     delay = PERIOD / 2 + (t_q - t_clk) + PREAMP_DELAY
     c1_0, c1_63 = fits["1"][0][1], fits["1"][63][1]
     c2_0, c2_63 = fits["2"][0][1], fits["2"][63][1]

@@ -18,7 +18,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 from scipy.linalg import expm
 
-STATES = ["m", "g1", "y1", "a1", "e1", "g2", "y2", "a2", "e2", "q"]
+STATES = ["m2", "m", "g1", "y1", "a1", "e1", "g2", "y2", "a2", "e2", "q"]
 INPUTS = ["u", "dac", "eld"]
 
 
@@ -33,8 +33,8 @@ class Opamp:
 
 @dataclass
 class Loop:
-    r_in: float = 10.3e3          # two halves, with the filter capacitor between their midpoints
-    c_in: float = 15.8e-12        # half-circuit value of the 7.9 pF differential capacitor
+    r_in: float = 10.6e3          # three parts, with a filter capacitor across each inner pair of nodes
+    c_in: float = 15.8e-12        # half-circuit value of each 7.9 pF differential capacitor
     i_fs: float = 31.5e-6         # 7 x I_unit, per side
     c1: float = 1.2e-12
     r_2: float = 50e3
@@ -48,7 +48,7 @@ class Loop:
     c_g2: float = 80e-15
     c_y1: float = 80e-15
     c_y2: float = 80e-15
-    c_q: float = 150e-15          # seven comparator inputs and wire
+    c_q: float = 195e-15          # seven comparator inputs (25 fF each at balance) and wire
     opamp1: Opamp = field(default_factory=Opamp)
     opamp2: Opamp = field(default_factory=Opamp)
 
@@ -77,16 +77,20 @@ def descriptor(loop):
             E[index[b], index[b]] += c
             E[index[b], index[a]] -= c
 
-    m, g1, y1, g2, y2, q = (index[k] for k in ("m", "g1", "y1", "g2", "y2", "q"))
+    m2, m, g1, y1, g2, y2, q = (index[k] for k in ("m2", "m", "g1", "y1", "g2", "y2", "q"))
 
-    # input filter: R_in in halves, the capacitor at the midpoint
-    A[m, m] -= 2.0 / loop.r_in
-    B[m, 0] += 2.0 / loop.r_in
-    conductance("m", "g1", 2.0 / loop.r_in)
+    # input filter: R_in in thirds, a capacitor at each inner node
+    g_third = 3.0 / loop.r_in
+    A[m2, m2] -= g_third
+    B[m2, 0] += g_third
+    conductance("m2", "m", g_third)
+    conductance("m", "m2", g_third)
+    conductance("m", "g1", g_third)
+    capacitor("m2", None, loop.c_in)
     capacitor("m", None, loop.c_in)
 
     # first virtual ground
-    conductance("g1", "m", 2.0 / loop.r_in)
+    conductance("g1", "m", g_third)
     B[g1, 1] -= loop.i_fs
     # R_g from the opposite side of y2
     A[g1, g1] -= 1.0 / loop.r_g

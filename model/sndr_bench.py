@@ -1,10 +1,7 @@
-"""Model SNDR at one corner: the first and second integrators are simulated at the
-corner, their opamps fitted, and the loop (with the committed summing resistors and
-the corner's trim code) runs 2^16 samples with clock jitter, comparator offsets at
-the specification's sigma, DAC element mismatch, the front end's .noise estimate and
-supply ripple through the specification's supply rejection."""
+"""Model SNDR of one mismatch sample at one corner, from that sample's own block simulations."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -13,17 +10,17 @@ import numpy as np
 from . import centering as ce
 from . import characterize as ch
 from . import modulator as md
+from . import sample_parameters as sp
 
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLES = 2 ** 16
-TONE_BIN = 331                     # 323 kHz, coherent and odd
+SETTLE = 512
+PEAK_SAMPLES = 4096               # the sub-stepped run for the continuous peak
+TONE_BIN = 331                    # 323 kHz, coherent and odd
 BAND_BINS = SAMPLES // (2 * ce.OSR)
 DBFS = -3.0
-JITTER = 1e-3                      # periods rms
-OFFSET_SIGMA_V = 20e-3             # the specification's limit, differential
-ELEMENT_SIGMA = 0.005              # the DAC cell budget
-SUPPLY_RIPPLE_V = 10e-3            # on VDDA, at 500 kHz
-SUPPLY_REJECTION_DB = 46.0         # the specification's limit
+JITTER = 1e-3                     # periods rms
+SUPPLY_RIPPLE_V = 10e-3           # amplitude on VDDA, at sp.RIPPLE_HZ
 
 
 def committed_design():
@@ -53,50 +50,98 @@ def front_end_noise(code):
     return spectrum.input_noise_rms(folder)
 
 
-def sndr(loop, corner, seed, noise_rms_v, offset_sigma_v=OFFSET_SIGMA_V):
-    rng = np.random.default_rng(seed)
+def draw_seed(sample, corner_name):
+    """Seed of the jitter and noise draws, different for every sample and corner."""
+    index = [c["name"] for c in ch.corners()].index(corner_name)
+    return int(np.random.SeedSequence([int(sample), index]).generate_state(1)[0])
+
+
+def impairments(loop, sample, noise_rms_v, seed, ripple_v=SUPPLY_RIPPLE_V):
     full_scale_in = loop.i_fs * loop.r_in              # per side, volts, at u = 1
-    amplitude = 0.25 / full_scale_in * 10 ** (DBFS / 20)
-    k = np.arange(SAMPLES + 512)
-    u = amplitude * np.sin(2 * np.pi * TONE_BIN * k / SAMPLES)
-    impairments = md.Impairments(
+    additive = sample.coupling.additive * ripple_v     # differential input volts
+    dac = sample.coupling.dac_gain(2 * full_scale_in) * ripple_v
+    return md.Impairments(
         jitter_rms=JITTER,
-        offsets=rng.standard_normal(md.ELEMENTS) * offset_sigma_v / md.FULL_SCALE_V,
-        element_errors=rng.standard_normal(md.ELEMENTS) * ELEMENT_SIGMA,
+        offsets=np.asarray(sample.thresholds_v) / md.FULL_SCALE_V - md.THRESHOLDS,
+        element_errors=sample.element_errors,
         # white over the Nyquist band, so that the band holds the .noise figure
         noise_rms=noise_rms_v * np.sqrt(ce.OSR) / 2 / full_scale_in,
-        supply_tone=SUPPLY_RIPPLE_V * 10 ** (-SUPPLY_REJECTION_DB / 20) / 2 / full_scale_in,
-        supply_freq=500e3 * ce.PERIOD,
+        supply_freq=sp.RIPPLE_HZ * ce.PERIOD,
+        supply_tone=abs(additive) / 2 / full_scale_in,
+        supply_phase=float(np.angle(additive)),
+        dac_ripple=abs(dac),
+        dac_phase=float(np.angle(dac)),
+        eld_ripple=ripple_v / loop.vdda,
         seed=seed)
-    run = md.simulate(loop, ce.PERIOD, corner.delay, u, impairments)
+
+
+def tone(loop, length):
+    amplitude = 0.25 / (loop.i_fs * loop.r_in) * 10 ** (DBFS / 20)
+    return amplitude * np.sin(2 * np.pi * TONE_BIN * np.arange(length) / SAMPLES)
+
+
+def sndr(loop, delay, imp):
     from measure import spectrum
-    return spectrum.sndr_db(run.output[512:], TONE_BIN, BAND_BINS), run
+    run = md.simulate_sampled(loop, ce.PERIOD, delay, tone(loop, SAMPLES + SETTLE), imp)
+    return spectrum.sndr_db(run.output[SETTLE:], TONE_BIN, BAND_BINS)
+
+
+def quantizer_peak(loop, delay, imp):
+    """Continuous quantizer-input peak over the first stretch, share of the ladder range."""
+    run = md.simulate(loop, ce.PERIOD, delay, tone(loop, PEAK_SAMPLES + SETTLE), imp)
+    return run.peak_q / (8.0 / 7.0)
 
 
 def main():
-    corner_name = os.environ.get("SIGNOFF_CORNER")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not corner_name or not folder:
-        print("bench error: run this under signoff", file=sys.stderr)
+    names = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"bench error: {', '.join(missing)} not set; run this under signoff", file=sys.stderr)
         return 1
+    corner_name = os.environ["SIGNOFF_CORNER"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
     listed = {c["name"]: c for c in ch.corners()}
     corner = dict(listed[corner_name])
-    corner["header_file"] = os.environ.get("SIGNOFF_HEADER")
-    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    corner["header_file"] = os.environ["SIGNOFF_HEADER"]
+    sample = int(os.environ.get("SIGNOFF_SEED") or 0)
     try:
         from benches.modulator import BenchError
-        measured, _ = ch.characterize(corner, Path(folder) / "blocks")
+        measured, _ = ch.characterize(corner, folder / "blocks")
+        if not 0 < measured.delay < ce.PERIOD:
+            raise ch.CharacterizationError(f"loop delay {1e9 * measured.delay:.3f} ns from the retiming deck "
+                                           f"is not within one period")
         summing, r_g, codes = committed_design()
-        noise = front_end_noise(codes[corner_name])
-    except (ch.CharacterizationError, BenchError, OSError, KeyError, ValueError) as error:
+        code = codes[corner_name]
+        parameters = sp.simulate(corner, code, folder / "sample", os.environ["SIGNOFF_NETLIST"])
+        noise = front_end_noise(code)
+    except (ch.CharacterizationError, sp.SimulationError, BenchError, OSError, KeyError, ValueError) as error:
         print(f"bench error: {error}", file=sys.stderr)
         return 1
-    loop = ce.corner_loop(measured, codes[corner_name], summing, r_g)
-    value, run = sndr(loop, measured, seed, noise)
-    print(f"trim_code = {codes[corner_name]}")
+
+    loop = ce.corner_loop(measured, code, summing, r_g)
+    imp = impairments(loop, parameters, noise, draw_seed(sample, corner_name))
+    value = sndr(loop, measured.delay, imp)
+    peak = quantizer_peak(loop, measured.delay, imp)
+    errors = 1e3 * (parameters.thresholds_v - md.THRESHOLDS * md.FULL_SCALE_V)
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+
+    print(f"trim_code = {code}")
+    print(f"delay_ns = {1e9 * measured.delay:.3f}")
+    print(f"delay_periods = {measured.delay / ce.PERIOD:.4f}")
+    for k, value_v in enumerate(parameters.thresholds_v):
+        print(f"threshold_mv_d{k} = {1e3 * value_v:.2f}")
+    print(f"threshold_error_max_mv = {np.max(np.abs(errors)):.2f}")
+    print(f"threshold_region_max_mv = {1e3 * parameters.region_v:.2f}")
+    print(f"dac_unit_spread_pct = {parameters.spread_pct:.3f}")
+    print(f"dac_unit_range_pct = {100 * np.ptp(parameters.element_errors):.3f}")
+    print(f"supply_ripple_mv = {1e3 * SUPPLY_RIPPLE_V:.1f}")
+    print(f"supply_coupling_db = {parameters.coupling.worst_db:.2f}")
+    print(f"supply_input_db = {20 * np.log10(max(abs(parameters.coupling.additive), 1e-12)):.2f}")
+    print(f"supply_dac_pct_per_v = {100 * abs(parameters.coupling.dac_gain(2 * loop.i_fs * loop.r_in)):.3f}")
     print(f"input_noise_uv = {1e6 * noise:.3f}")
-    print(f"quantizer_peak_pct = {100 * run.peak_q / (8.0 / 7.0):.2f}")
+    print(f"quantizer_peak_pct = {100 * peak:.2f}")
     print(f"sndr_db = {value:.3f}")
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
     return 0
 
 

@@ -3,9 +3,11 @@
 .subckt bias VREFP VREFN IB1 IB2 IBQ IDACP IDACN VDDA VSS
 
 * fixed-gm core, 10 uA per branch at tt, 4:1 NMOS ratio
-xmn1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2 VBP VBN SRC VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrs SRC VSS VSS sky130_fd_pr__res_high_po_0p35 l=8.4 $ 9.3k sets 10 uA at tt
+xmn1 N1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn1c VBN VBNC N1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-voltage cascode diode
+xmn2 N2 VBN SRC VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2c VBP VBNC N2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ keeps VDDA off the 4x device's drain
+xrs SRC VSS VSS sky130_fd_pr__res_high_po_0p35 l=8.52 $ 9.4k sets 10 uA at tt
 xmp1 P1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp1c VBN VBPC P1 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp2 P2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -31,9 +33,11 @@ xmo2c IB2 VBPC O2 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=
 xmo3 O3 VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmo3c IBQ VBPC O3 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* reference current, X held at VREFP and Y at VREFN.
-* Both loops are Miller compensated from X and Y. Caps to the rails would leave the
-* X/Y common mode between two integrators, and it rings near 20 MHz.
+* reference current, X held at VREFP and Y at VREFN
+* The lower loop is Miller compensated from Y, which keeps the X/Y common mode at low
+* impedance (with rail caps on both loops it rings near 20 MHz). The upper loop's cap goes
+* from GA to VDDA instead: a Miller cap to X held the PMOS gates to a grounded node, so at
+* 500 kHz they could not follow VDDA and every DAC reference carried the supply ripple.
 xrref X Y VSS sky130_fd_pr__res_high_po_0p35 l=26.95 $ 77 squares, 27.8k
 xmpx PX GAG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpxc X VBPC PX VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -47,7 +51,7 @@ xma2 GA VREFP TA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58
 xma3 DA DA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same density as MPX, so GA matches DA
 xma4 GA DA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrga GA GAG VSS sky130_fd_pr__res_high_po_0p35 l=1.05 $ 3 squares, 2k, the loop probe injects across it
-xcma GA X sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58 $ 3 pF Miller
+xcma VDDA GA sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58 $ 3 pF, GA follows VDDA at high frequency
 
 * lower loop amplifier, PMOS input so its output sits at the NMOS gate level, senses VREFN on a gate only
 xmb5 TB VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA

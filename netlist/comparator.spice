@@ -3,27 +3,35 @@
 .subckt comparator VIP VIN VRP VRN CLK OUT OUTB IB VDDA VSS
 
 * bias mirror, 10 uA in and 25 uA to each pair
-xmbias IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtaila taila IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtailb tailb IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* One long device per tail, because m= copies share one draw and the tail ratio
+* sets the gain of one pair against the other at the outer thresholds.
+xmbias IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtaila taila IB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmtailb tailb IB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * signal pair
-* LVT for headroom under a 0.9 V gate; 8 um2 trades offset against input capacitance
-xma1 pn VIP sa1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xma2 pp VIN sa2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 13.2 kohm each side, full steering near 0.4 V differential
-xra1 sa1 taila VSS sky130_fd_pr__res_high_po_1p41 l=56
-xra2 sa2 taila VSS sky130_fd_pr__res_high_po_1p41 l=56
+* LVT for headroom under a 0.9 V gate. At 10 um2 each input stays near 25 fF,
+* and this pair still sets most of the offset.
+xma1 pn VIP sa1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=20.58
+xma2 pp VIN sa2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=20.58
+* 6.65 kohm each side for a gain near 1.8, on wide poly for matching
+xra1 sa1 taila VSS sky130_fd_pr__res_high_po_2p85 l=57
+xra2 sa2 taila VSS sky130_fd_pr__res_high_po_2p85 l=57
 
-* reference pair, a copy of the signal pair so that their gains track
-xmb1 pp VRP sb1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmb2 pn VRN sb2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrb1 sb1 tailb VSS sky130_fd_pr__res_high_po_1p41 l=56
-xrb2 sb2 tailb VSS sky130_fd_pr__res_high_po_1p41 l=56
+* reference pair
+* Same w/l as the signal pair at four times the area, so that the gains track
+* and its offset halves. The taps are decoupled, so its capacitance is free.
+* Both pairs are two fingers around a shared drain to keep pp and pn light.
+xmb1 pp VRP sb1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
+xmb2 pn VRN sb2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=40.58
+xrb1 sb1 tailb VSS sky130_fd_pr__res_high_po_2p85 l=57
+xrb2 sb2 tailb VSS sky130_fd_pr__res_high_po_2p85 l=57
 
-* preamp loads, 22 kohm; wide poly for matching
-xrlp VDDA pp VSS sky130_fd_pr__res_high_po_1p41 l=94
-xrln VDDA pn VSS sky130_fd_pr__res_high_po_1p41 l=94
+* preamp loads, 28 kohm
+* A longer load would raise the gain further, but it drops the latch inputs
+* too low at ss_cold and the delay doubles.
+xrlp VDDA pp VSS sky130_fd_pr__res_high_po_1p41 l=120
+xrln VDDA pn VSS sky130_fd_pr__res_high_po_1p41 l=120
 cwire_pp pp VSS 5f
 cwire_pn pn VSS 5f
 

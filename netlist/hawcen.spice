@@ -51,6 +51,29 @@ xint1 INP INN vg1p vg1n y1p y1n y1p y1n
 xint2 y1p y1n vg2p vg2n y2p y2n y2p y2n vg1p vg1n
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 rst vcm ib2 VDDA VSS integrator2 rg_l={rg_l}
 
+* estimated wire loads between the blocks: the virtual grounds and outputs of the first
+* integrator, y2 on its long way back to R_g, and the DAC selects across the core
+cwire_vg1p vg1p VSS 20f
+cwire_vg1n vg1n VSS 20f
+cwire_y1p y1p VSS 40f
+cwire_y1n y1n VSS 40f
+cwire_y2p y2p VSS 60f
+cwire_y2n y2n VSS 60f
+cwire_sel0 sel0 VSS 20f
+cwire_sel1 sel1 VSS 20f
+cwire_sel2 sel2 VSS 20f
+cwire_sel3 sel3 VSS 20f
+cwire_sel4 sel4 VSS 20f
+cwire_sel5 sel5 VSS 20f
+cwire_sel6 sel6 VSS 20f
+cwire_selb0 selb0 VSS 20f
+cwire_selb1 selb1 VSS 20f
+cwire_selb2 selb2 VSS 20f
+cwire_selb3 selb3 VSS 20f
+cwire_selb4 selb4 VSS 20f
+cwire_selb5 selb5 VSS 20f
+cwire_selb6 selb6 VSS 20f
+
 * y1 enters the sum crossed, because the first integrator inverts once more than the second
 xsum y1n y1p y2p y2n
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 selb0 selb1 selb2 selb3 selb4 selb5 selb6

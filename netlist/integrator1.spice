@@ -9,18 +9,21 @@ xmb1c vbp VCM nb1 VSS sky130_fd_pr__nfet_01v8_lvt w=13.333 l=0.5 ad=3.867 as=3.8
 xmb2 pbr vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=28.5 l=1 ad=8.265 as=8.265 pd=57.58 ps=57.58  ; matches the load at 1/8
 xmb2c vbp vcp pbr VDDA sky130_fd_pr__pfet_01v8_lvt w=28.5 l=0.5 ad=8.265 as=8.265 pd=57.58 ps=57.58
 
-* PMOS cascode gate, 0.3 V across the load
-xrcp VDDA rcp VSS sky130_fd_pr__res_high_po w=0.35 l=29.6  ; 30 kOhm
+* PMOS cascode gate, 0.2 V across the load
+* The cascodes xm7a and xm7b get what the output device's Vsg leaves above the load,
+* which is least at fast PMOS, hot and 1.98 V, so the load keeps only its own saturation
+* voltage and some margin.
+xrcp VDDA rcp VSS sky130_fd_pr__res_high_po w=0.35 l=18  ; 18 kOhm
 xmb3 vcp vcp rcp VDDA sky130_fd_pr__pfet_01v8_lvt w=32.571 l=0.5 ad=9.446 as=9.446 pd=65.723 ps=65.723  ; cascode density at 10 uA
 xmb4 vcp IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* NMOS cascode gate from a replica of the input device, 0.18 V across the pair
+* NMOS cascode gate from a replica of the input device, 0.12 V across the pair
 xm1r VDDA VCM tr VSS sky130_fd_pr__nfet_01v8_lvt w=13.333 l=0.5 ad=3.867 as=3.867 pd=27.247 ps=27.247  ; input density, so tr copies the tail voltage
 xmtr tr IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
 xmb5 pcn vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=32.571 l=1 ad=9.446 as=9.446 pd=65.723 ps=65.723
 xmb5c vcn vcp pcn VDDA sky130_fd_pr__pfet_01v8_lvt w=32.571 l=0.5 ad=9.446 as=9.446 pd=65.723 ps=65.723
 xmb6 vcn vcn scn VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; cascode density at 10 uA
-xrcn scn tr VSS sky130_fd_pr__res_high_po w=0.35 l=17.7  ; 18 kOhm
+xrcn scn tr VSS sky130_fd_pr__res_high_po w=0.35 l=12  ; 12 kOhm, the rest goes to xm3a and xm3b at ss_hot
 
 * input stage
 xmt tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12  ; 120 uA
@@ -54,10 +57,13 @@ xm2a na VCM tail VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=
 xm2b nb VCM tail VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * output stage
-xm5a OUTP xa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; Vsg sets the first-stage output, 0.78 V at ss_cold, 1.5 V at ff_hot
-xm6a OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20  ; 200 uA
-xm5b OUTN xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm6b OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
+* The output device is long because a short one's threshold follows its drain (DIBL), and
+* over a 0.6 V differential swing that moved the first-stage outputs by 0.27 V at ff_hot.
+* It is wide so that it stays saturated at 1.2 V out from 1.62 V at the hot corners.
+xm5a OUTP xa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=140 l=1 ad=40.6 as=40.6 pd=280.58 ps=280.58  ; Vsg sets the first-stage output
+xm6a OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=20  ; 200 uA, L=2 for output resistance in weak inversion
+xm5b OUTN xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=140 l=1 ad=40.6 as=40.6 pd=280.58 ps=280.58
+xm6b OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=20
 
 * Miller compensation
 xcca xa za sky130_fd_pr__cap_mim_m3_1 w=27.236 l=27.236  ; 1.5 pF
@@ -69,23 +75,24 @@ xrzb zb OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3.5
 
 .subckt integrator1 INP INN VGP VGN OP ON FP FN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 RST VCM IB IDACP IDACN VDDA VSS
 
-* input resistors in halves, 15 squares each, with the anti-alias capacitor between the midpoints
-xrinp1 INP inmp VSS sky130_fd_pr__res_high_po w=1.41 l=21.15  ; 5 kOhm
-xrinp2 inmp VGP VSS sky130_fd_pr__res_high_po w=1.41 l=21.15
-xrinn1 INN inmn VSS sky130_fd_pr__res_high_po w=1.41 l=21.15
-xrinn2 inmn VGN VSS sky130_fd_pr__res_high_po w=1.41 l=21.15
-xcin inmp inmn sky130_fd_pr__cap_mim_m3_1 w=62.85 l=62.85  ; 7.9 pF, 4 MHz with 2.5 kOhm each side
-cwire_vgp VGP VSS 20f  ; estimated wire load
-cwire_vgn VGN VSS 20f  ; estimated wire load
-cwire_fp FP VSS 20f  ; estimated wire load
-cwire_fn FN VSS 20f  ; estimated wire load
+* input resistors in thirds, 10 squares each, with an anti-alias capacitor across each inner
+* pair of nodes: two poles near 3.6 and 9 MHz, so a 0 dBFS blocker at 9 MHz reaches the loop
+* 13 dB down while the band edge loses 0.5 dB
+xrinp1 INP inap VSS sky130_fd_pr__res_high_po w=1.41 l=14.1  ; 3.5 kOhm
+xrinp2 inap inbp VSS sky130_fd_pr__res_high_po w=1.41 l=14.1
+xrinp3 inbp VGP VSS sky130_fd_pr__res_high_po w=1.41 l=14.1
+xrinn1 INN inan VSS sky130_fd_pr__res_high_po w=1.41 l=14.1
+xrinn2 inan inbn VSS sky130_fd_pr__res_high_po w=1.41 l=14.1
+xrinn3 inbn VGN VSS sky130_fd_pr__res_high_po w=1.41 l=14.1
+xcina inap inan sky130_fd_pr__cap_mim_m3_1 w=62.85 l=62.85  ; 7.9 pF
+xcinb inbp inbn sky130_fd_pr__cap_mim_m3_1 w=62.85 l=62.85  ; 7.9 pF
 
 * opamp, OP falls when VGP rises
 xota VGP VGN ON OP FN FP VCM IB VDDA VSS ota1
 
 * C1 fixed part, bottom plate on the opamp side
-xcfixp VGP FP sky130_fd_pr__cap_mim_m3_1 w=20.03 l=20.03  ; 814 fF, sets mid-range trim codes over the four corners
-xcfixn VGN FN sky130_fd_pr__cap_mim_m3_1 w=20.03 l=20.03
+xcfixp VGP FP sky130_fd_pr__cap_mim_m3_1 w=19.62 l=19.62  ; 781 fF, centres the trim codes of the four corners in the range
+xcfixn VGN FN sky130_fd_pr__cap_mim_m3_1 w=19.62 l=19.62
 
 * trim inverters
 xmtip0 trimb0 TRIM0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; static, minimum
@@ -190,15 +197,15 @@ xmrpc IDACP vbpc rp1 VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 p
 xmrns rn1 IDACN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2  ; two units, not one double width, to keep the ratio
 xmrnc IDACN vbnc rn1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 
-* cascode gates, 0.35 V across the unit devices
+* cascode gates, 0.38 V across the source unit and 0.47 V across the sink unit
 * The PMOS generator hangs from VDDA, so the cascode gate and the source device's drain
 * move with the supply. Its resistor tracks R_ref in the bias cell, so the drop is fixed.
 xmgps gp1 IDACN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; unit copy
 xmgpd gp1 gp1 gp2 VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; cascode replica
-xrgp VDDA gp2 VDDA sky130_fd_pr__res_high_po w=0.35 l=78  ; 78 kOhm, over an n-well at VDDA
+xrgp VDDA gp2 VDDA sky130_fd_pr__res_high_po w=0.35 l=84  ; 84 kOhm, over an n-well at VDDA
 xmgns gn1 IDACP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=32 l=12 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; unit copy
 xmgnd gn1 gn1 gn2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode replica
-xrgn gn2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=80  ; 80 kOhm
+xrgn gn2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=105  ; 105 kOhm, 0.47 V across the sink unit
 
 * gate filters, 16 kHz on the gates and 64 kHz on the cascode gates
 * Every PMOS line is filtered to VDDA and every NMOS line to VSS, so each line follows
@@ -211,10 +218,19 @@ xrfpc gp1 vbpc VDDA sky130_fd_pr__res_high_po w=0.35 l=498  ; 500 kOhm, over an 
 xcfpc VDDA vbpc sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF
 xrfnc gn1 vbnc VSS sky130_fd_pr__res_high_po w=0.35 l=498  ; 500 kOhm
 xcfnc vbnc VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF
-cwire_vbp vbp VDDA 30f  ; estimated wire load, shielded to VDDA
-cwire_vbn vbn VSS 30f  ; estimated wire load
-cwire_vbpc vbpc VDDA 30f  ; estimated wire load, shielded to VDDA
-cwire_vbnc vbnc VSS 30f  ; estimated wire load
+
+* filter bypass while RST is asserted
+* The filters take about 60 us to settle from power-up. Shorted during reset, the lines
+* follow the references at once and have settled when RST_N goes high. The lines sit
+* mid-supply, so each PMOS switch has its well on the line, away from the body effect.
+xmbpp IDACP rstb vbp vbp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbpn IDACP RST vbp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbpcp gp1 rstb vbpc vbpc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbpcn gp1 RST vbpc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbnp IDACN rstb vbn vbn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; narrow, its gate at VDDA couples into the line
+xmbnn IDACN RST vbn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbncp gn1 rstb vbnc vbnc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbncn gn1 RST vbnc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC
 xdac0 SEL0 SELB0 VGP VGN vbp vbpc vbn vbnc VDDA VSS dac_cell

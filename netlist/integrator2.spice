@@ -82,8 +82,8 @@ xrgn FP RGN VSS sky130_fd_pr__res_high_po_0p35 l={rg_l}
 xota VGP VGN OP ON FP FN VCM IB VDDA VSS int2_ota
 
 * fixed part of C2
-xcfp VGP FP sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23 $ 1.0 pF, the switches and wiring add about 50 fF; sets mid-range trim codes
-xcfn VGN FN sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
+xcfp VGP FP sky130_fd_pr__cap_mim_m3_1 w=21.75 l=21.75 $ 0.96 pF, the switches and wiring add about 50 fF; centres the trim codes
+xcfn VGN FN sky130_fd_pr__cap_mim_m3_1 w=21.75 l=21.75
 
 * trim drivers
 xit0 TRIM0 TRIMB0 VDDA VSS int2_inv

@@ -101,3 +101,47 @@ def test_average_between():
     assert waveform.average_between(t, np.array([0.0, 2.0, 2.0]), 0.0, 2.0) == pytest.approx(1.5, rel=1e-4)
     with pytest.raises(MeasurementError):
         waveform.average_between(t, np.array([0.0, 2.0, 2.0]), 0.0, 3.0)
+
+
+# saturation margins
+
+from measure import headroom
+
+SWEEP = """point -0.6
+ota.xm7a -0.30 -0.12
+dac0.xmns 0.20 0.15
+point 0.6
+ota.xm7a -0.25 -0.20
+dac0.xmns 0.31 0.12
+""".splitlines()
+
+
+def test_headroom_known_answer():
+    margins = headroom.read_margins(SWEEP)
+    assert margins["ota.xm7a"] == [(-0.6, pytest.approx(0.18)), (0.6, pytest.approx(0.05))]
+    assert headroom.worst(margins) == (pytest.approx(0.05), "ota.xm7a", 0.6)
+    assert headroom.worst(margins, "dac") == (pytest.approx(0.05), "dac0.xmns", -0.6)
+
+
+def test_headroom_worst_in_both_orders():
+    flipped = SWEEP[3:] + SWEEP[:3]
+    assert headroom.worst(headroom.read_margins(flipped))[1:] == ("ota.xm7a", 0.6)
+    swapped = [SWEEP[0], SWEEP[2], SWEEP[1], SWEEP[3], SWEEP[5], SWEEP[4]]
+    assert headroom.worst(headroom.read_margins(swapped)) == (pytest.approx(0.05), "ota.xm7a", 0.6)
+
+
+def test_headroom_sign_of_a_triode_device():
+    margins = headroom.read_margins(["point 0", "ota.xm5a -0.30 -0.45"])
+    assert headroom.worst(margins)[0] == pytest.approx(-0.15)
+
+
+@pytest.mark.parametrize("bad", [[], ["ota.xm7a 0.3 0.1"], ["point 0", "ota.xm7a 0.3"],
+                                 ["point 0", "ota.xm7a nan 0.1"], ["point 0", "a 1 0", "point 1", "a 1 0", "b 1 0"]])
+def test_headroom_refuses_garbled_input(bad):
+    with pytest.raises(MeasurementError):
+        headroom.read_margins(bad)
+
+
+def test_headroom_refuses_unknown_group():
+    with pytest.raises(MeasurementError):
+        headroom.worst(headroom.read_margins(SWEEP), "ota2.")

@@ -1,0 +1,513 @@
+"""Draws integrator1 with ota1 and its seven DAC cells into build/gds/integrator1.gds (see doc/notes/integrator1-layout.md)."""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# GDS layers of sky130
+LI, MCON = (67, 20), (67, 44)
+M1, VIA1 = (68, 20), (68, 44)
+M2, VIA2 = (69, 20), (69, 44)
+M3, VIA3 = (70, 20), (70, 44)
+M4 = (71, 20)
+M3_LABEL, M3_PIN = (70, 5), (70, 16)
+
+GAP = 2.5              # between device boxes
+TRACK_PITCH = 0.8
+TRACK_WIDTH = 0.4
+LINE_M2 = 0.2
+LINE_M4 = 0.4
+CHANNEL_CLEAR = 2.0    # from the tallest device to the first track
+ROW_GAP = 4.0          # from the last track to the next row
+SPINE_CLEAR = 4.0      # from the rows to the first spine
+SPINE_PITCH = 1.0
+SENSITIVE_PITCH = 2.0  # wider spacing against coupling between the pairs
+SENSITIVE = ["OP", "xota/xb", "FP", "VGP", "VGN", "FN", "xota/xa", "ON"]
+FINGER_MAX = 20.0      # widest finger drawn
+SEGMENT_MAX = 45.0     # longest resistor segment
+PLATE_MAX = 30.0       # widest MIM unit the generator allows
+
+
+# netlist
+
+def read_subcircuits(paths):
+    subcircuits = {}
+    for path in paths:
+        name = None
+        for raw in Path(path).read_text().splitlines():
+            line = raw.split(";")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                name = words[1]
+                subcircuits[name] = {"ports": words[2:], "elements": []}
+            elif head == ".ends":
+                name = None
+            elif name:
+                subcircuits[name]["elements"].append(words)
+    return subcircuits
+
+
+def flatten(subcircuits, cell, prefix="", nets=None):
+    ports = subcircuits[cell]["ports"]
+    nets = nets or {port: port for port in ports}
+    devices = []
+
+    def net(node):
+        if node in nets:
+            return nets[node]
+        return prefix + node
+
+    for words in subcircuits[cell]["elements"]:
+        name = words[0]
+        if name[0].lower() == "c":
+            continue                    # wire estimates are not drawn
+        params = dict(w.split("=") for w in words if "=" in w)
+        nodes = [w for w in words[1:] if "=" not in w]
+        model = nodes[-1]
+        nodes = nodes[:-1]
+        if model in subcircuits:
+            inner = dict(zip(subcircuits[model]["ports"], [net(n) for n in nodes]))
+            devices += flatten(subcircuits, model, prefix + name + "/", inner)
+            continue
+        devices.append({"name": prefix + name, "model": model,
+                        "nets": [net(n) for n in nodes],
+                        "w": float(params.get("w", 0)), "l": float(params.get("l", 0)),
+                        "m": int(params.get("m", 1))})
+    return devices
+
+
+# units and rows
+
+def snap(value):
+    return round(value / 0.01) * 0.01
+
+
+def snap5(value):
+    return round(value / 0.005) * 0.005
+
+
+def split_fet(device, units=1):
+    """Fingers for one device, in `units` equal cells."""
+    total = device["w"] * device["m"]
+    per_unit = total / units
+    if device["m"] > 1 and units == 1 and device["w"] <= FINGER_MAX:
+        return [(device["w"], device["m"])]
+    fingers = max(1, math.ceil(per_unit / FINGER_MAX - 1e-9))
+    width = snap(per_unit / fingers)
+    if abs(width * fingers * units - total) > 0.002 * total:
+        raise ValueError(f"{device['name']}: no finger width on grid")
+    return [(width, fingers)] * units
+
+
+def segments(device):
+    """A long resistor as equal segments in series, a large MIM capacitor as equal units."""
+    if device["model"].startswith("sky130_fd_pr__res") and device["l"] > SEGMENT_MAX:
+        count = math.ceil(device["l"] / SEGMENT_MAX)
+        while abs(snap(device["l"] / count) * count - device["l"]) > 1e-6:
+            count += 1
+        ends = [device["nets"][0]] + [f"{device['name']}_{i}" for i in range(1, count)] + [device["nets"][1]]
+        return [dict(device, name=f"{device['name']}_{i}", l=snap(device["l"] / count),
+                     nets=[ends[i], ends[i + 1], device["nets"][2]]) for i in range(count)]
+    if device["model"].startswith("sky130_fd_pr__cap") and device["w"] > PLATE_MAX:
+        count = math.ceil(device["w"] / PLATE_MAX)
+        side = snap(device["w"] / count)
+        if abs(side - device["w"] / count) > 0.002 * side:
+            raise ValueError(f"{device['name']}: no unit side on grid")
+        return [dict(device, w=side, l=side, array=count)]
+    return [device]
+
+
+def dummy(device, net):
+    return dict(device, name=device["name"] + "_dummy", nets=[net] * len(device["nets"]), m=1)
+
+
+def row_order(devices):
+    """Units in placement order, each with the index of its row."""
+    by_name = {d["name"]: d for d in devices}
+    row = []
+    placed = set()
+    current = [0]
+
+    def add(device, **shape):
+        row.append(dict(device=device, row=current[0], **shape))
+
+    def place(device, units=1):
+        if device["model"].startswith(("sky130_fd_pr__cap", "sky130_fd_pr__res")):
+            for piece in segments(device):
+                add(piece)
+        else:
+            for width, fingers in split_fet(device, units):
+                add(device, w=width, nf=fingers)
+        placed.add(device["name"])
+
+    def interleave(pattern, names, units):
+        """One unit a symbol; the digits index names, and D is a dummy of the first."""
+        if not all(name in by_name for name in names):
+            return
+        pieces = {name: split_fet(by_name[name], units[name]) for name in names}
+        first = by_name[names[0]]
+        rail = "VSS" if "nfet" in first["model"] else "VDDA"
+        shape = pieces[names[0]][0]
+        for symbol in pattern:
+            if symbol == "D":
+                width, fingers = shape
+                add(dummy(first, rail), w=width, nf=fingers)
+                continue
+            name = names[int(symbol)]
+            width, fingers = pieces[name].pop()
+            add(by_name[name], w=width, nf=fingers)
+            placed.add(name)
+
+    def leftover(test):
+        for device in devices:
+            if device["name"] not in placed and test(device["name"]):
+                place(device)
+
+    # row 0: input resistors as equal units between dummies
+    parts = ["xrinp1", "xrinn1", "xrinn2", "xrinp2", "xrinp3", "xrinn3"]
+    if all(name in by_name for name in parts):
+        add(dummy(by_name["xrinp1"], "VSS"))
+        for name in parts:
+            place(by_name[name])
+        add(dummy(by_name["xrinp1"], "VSS"))
+
+    # input pair, common centroid
+    interleave("D01100110D", ["xota/xm1a", "xota/xm1b"], {"xota/xm1a": 4, "xota/xm1b": 4})
+    leftover(lambda name: name in ("xota/xm2a", "xota/xm2b", "xota/xmt"))
+
+    # CMFB pair around its sense device
+    interleave("D10200201D", ["xota/xmc1", "xota/xmc2", "xota/xmc3"],
+               {"xota/xmc1": 4, "xota/xmc2": 2, "xota/xmc3": 2})
+    leftover(lambda name: name in ("xota/xmct", "xota/xmcca", "xota/xmccb", "xota/xrsp", "xota/xrsn"))
+
+    # C1 bank, the N half mirrors the P half, with reset and hold beside it
+    bank = re.compile(r"x(mt[npk]|cb|mr[np]|cfix)([pn])\d?")
+    half_p = [d for d in devices if bank.fullmatch(d["name"]) and bank.fullmatch(d["name"]).group(2) == "p"]
+    half_n = [d for d in devices if bank.fullmatch(d["name"]) and bank.fullmatch(d["name"]).group(2) == "n"]
+    for device in half_p + half_n[::-1]:
+        place(device)
+    leftover(lambda name: name.startswith(("xmh", "xmri", "xmti")))
+
+    # row 1: the steering switches of the DAC cells
+    current[0] = 1
+    for index in [0, 2, 4, 3, 5, 6, 1]:
+        leftover(lambda name: name.startswith(f"xdac{index}/") and name.split("/")[1] not in
+                 ("xmps", "xmpc", "xmns", "xmnc"))
+
+    # row 2: DAC array, the cells about the middle, the references and the unit copy among them
+    current[0] = 2
+    for unit, reference, copy in [("xmps", "xmrps", "xmgns"), ("xmpc", "xmrpc", "xmgpd"),
+                                  ("xmns", "xmrns", "xmgps"), ("xmnc", "xmrnc", "xmgnd")]:
+        names = [f"xdac{index}/{unit}" for index in range(7)] + [reference, copy]
+        if not all(name in by_name for name in names):
+            continue
+        order = ["D", 0, 2, 4, copy, reference, 3, reference, "D", 5, 6, 1, "D"]
+        first = by_name[names[0]]
+        rail = "VSS" if "nfet" in first["model"] else "VDDA"
+        width, fingers = split_fet(first)[0]
+        for entry in order:
+            if entry == "D":
+                device = dummy(first, rail)
+            else:
+                device = by_name[f"xdac{entry}/{unit}" if isinstance(entry, int) else entry]
+                placed.add(device["name"])
+            add(device, w=width, nf=fingers)
+
+    # row 3: the rest of the opamp
+    current[0] = 3
+    leftover(lambda name: name.startswith("xota/"))
+
+    # row 4: DAC references and cascode generators
+    current[0] = 4
+    leftover(lambda name: not name.startswith(("xrf", "xcf", "xcin")))
+
+    # row 5: gate filters and the input filter capacitors, the tallest devices
+    current[0] = 5
+    leftover(lambda name: name.startswith("xcin"))
+    leftover(lambda name: True)
+    return row
+
+
+# device cells from Magic
+
+def cell_key(item):
+    device = item["device"]
+    model = device["model"].replace("sky130_fd_pr__", "")
+    if model.startswith("res"):
+        return f"{model}_w{device['w']:g}_l{device['l']:g}".replace(".", "p")
+    if model.startswith("cap"):
+        return f"{model}_{device['w']:g}x{device['l']:g}_{device.get('array', 1)}".replace(".", "p")
+    return f"{model}_w{item['w']:g}_l{device['l']:g}_nf{item['nf']}".replace(".", "p")
+
+
+def generator_script(row, folder):
+    lines = []
+    done = set()
+    for item in row:
+        key = cell_key(item)
+        if key in done:
+            continue
+        done.add(key)
+        device = item["device"]
+        model = device["model"]
+        if model.startswith("sky130_fd_pr__res_high_po"):
+            generator = "sky130_fd_pr__res_high_po_" + f"{device['w']:.2f}".replace(".", "p")
+            settings = {"l": device["l"]}
+            if device["nets"][2] == "VDDA":
+                settings["n_guard"] = 1
+        elif model.startswith("sky130_fd_pr__cap"):
+            generator = model
+            settings = {"w": device["w"], "l": device["l"],
+                        "nx": device.get("array", 1), "ny": device.get("array", 1)}
+        else:
+            generator = model
+            settings = {"w": item["w"], "l": device["l"], "nf": item["nf"]}
+        lines.append(f"set p [sky130::{generator}_defaults]")
+        lines += [f"dict set p {k} {v:g}" for k, v in settings.items()]
+        lines += [f"cellname create {key}", f"load {key}",
+                  f"sky130::{generator}_draw $p", f"save {key}", f"gds write {key}.gds"]
+    lines.append("quit -noprompt")
+    (folder / "gen.tcl").write_text("\n".join(lines) + "\n")
+    return sorted(done)
+
+
+def make_cells(row, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    keys = generator_script(row, folder)
+    rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    with open(folder / "gen.log", "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "gen.tcl"],
+                       cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=True)
+    return keys
+
+
+# terminals of a generated cell, as (net index, x, y, layer) where a line starts
+
+def boxes(layout, cell, layer):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
+
+
+def fet_terminals(layout, cell, width):
+    """S/D stripes alternate source, drain; the top gate strips are joined into one bar."""
+    ring = max(boxes(layout, cell, LI), key=lambda b: b.area())
+    metal = boxes(layout, cell, M1)
+    stripes = sorted([b for b in metal if abs(b.center().y) < width / 2],
+                     key=lambda b: b.center().x)
+    gates = [b for b in metal if b.center().y > width / 2]
+    top = min(g.bottom for g in gates)
+    shapes, terminals = [], []
+    for index, stripe in enumerate(stripes):
+        y = stripe.top - 0.16
+        terminals.append((2 if index % 2 == 0 else 0, stripe.center().x, y, "m1"))
+    bar = db.DBox(min(g.left for g in gates), top, ring.right + 0.8, top + 0.23)
+    shapes.append((M1, bar))
+
+    # the bottom gate strips of short fingers are under the minimum metal1 area
+    for strip in metal:
+        if strip.center().y < -width / 2 and strip.area() < 0.09:
+            shapes.append((M1, db.DBox(strip.left, snap5(strip.top - 0.09 / strip.width()) - 0.005,
+                                       strip.right, strip.top)))
+    terminals.append((1, ring.right + 0.5, bar.center().y, "m1"))
+    terminals.append((3, ring.left + 0.085, ring.top - 0.4, "li"))
+    return shapes, terminals
+
+
+def res_terminals(layout, cell):
+    ring = max(boxes(layout, cell, LI), key=lambda b: b.area())
+    pads = sorted(boxes(layout, cell, M1), key=lambda b: b.center().y)
+    low, high = pads[0], pads[-1]
+    middle = snap5(low.center().y)
+    shapes = [(M1, db.DBox(low.left, middle - 0.15, ring.right + 0.8, middle + 0.15))]
+    terminals = [(0, high.center().x, high.top - 0.2, "m1"),
+                 (1, ring.right + 0.5, middle, "m1"),
+                 (2, ring.left + 0.085, ring.top - 0.4, "li")]
+    return shapes, terminals
+
+
+def cap_terminals(layout, cell):
+    """Each column of an array has its top plates and its bottom-plate strip on metal4."""
+    terminals = []
+    for plate in boxes(layout, cell, M4):
+        terminals.append((0 if plate.width() > 1 else 1, plate.center().x, plate.top - 0.3, "m4"))
+    return [], terminals
+
+
+# drawing
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+
+    def box(self, layer, box):
+        self.cell.shapes(self.layout.layer(*layer)).insert(box)
+
+    def square(self, layer, x, y, width, height=None):
+        height = width if height is None else height
+        self.box(layer, db.DBox(x - width / 2, y - height / 2, x + width / 2, y + height / 2))
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, 0.15)
+        self.square(M1, x, y, 0.26, 0.32)
+        self.square(M2, x, y, 0.26, 0.32)
+
+    def mcon(self, x, y):
+        self.square(MCON, x, y, 0.17)
+        self.square(M1, x, y, 0.26, 0.32)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.2)
+        self.square(M2, x, y, 0.28, 0.37)
+
+    def via3(self, x, y):
+        self.square(VIA3, x, y, 0.2)
+        self.square(M3, x, y, 0.4)
+        self.square(M4, x, y, 0.4)
+
+
+def build(out, work, only=None):
+    subcircuits = read_subcircuits([ROOT / "netlist/dac_cell.spice", ROOT / "netlist/integrator1.spice"])
+    devices = flatten(subcircuits, "integrator1")
+    if only:
+        devices = [d for d in devices if re.search(only, d["name"])]
+    row = row_order(devices)
+    keys = make_cells(row, work)
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for key in keys:
+        layout.read(str(work / f"{key}.gds"))
+
+    # each device cell brings its own boundary, which Magic warns about once the block is flat
+    boundary = layout.find_layer(235, 4)
+    if boundary is not None:
+        layout.clear_layer(boundary)
+    top = layout.create_cell("integrator1")
+    drawing = Drawing(layout, top)
+
+    # rows, each with its channel of tracks above it
+    lines = []                  # (row, net, x, y from, layer)
+    track_y = {}                # (row, net) to y
+    right_edge = 0.0
+    row_base = 0.0
+    for index in sorted({item["row"] for item in row}):
+        x = 0.0
+        height = row_base
+        for item in (item for item in row if item["row"] == index):
+            device = item["device"]
+            cell = layout.cell(cell_key(item))
+            bbox = cell.dbbox()
+            origin = snap(x - bbox.left)
+            base_y = snap(row_base - bbox.bottom)
+            model = device["model"]
+            if model.startswith("sky130_fd_pr__cap"):
+                shapes, terminals = cap_terminals(layout, cell)
+            elif model.startswith("sky130_fd_pr__res"):
+                shapes, terminals = res_terminals(layout, cell)
+            else:
+                shapes, terminals = fet_terminals(layout, cell, item["w"])
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(origin, base_y)))
+            for layer, box in shapes:
+                drawing.box(layer, box.moved(origin, base_y))
+            for terminal, tx, ty, kind in terminals:
+                tx, ty = snap5(tx + origin), snap5(ty + base_y)
+                if kind == "m1":
+                    drawing.via1(tx, ty)
+                elif kind == "li":
+                    drawing.mcon(tx, ty)
+                    drawing.via1(tx, ty)
+                lines.append((index, device["nets"][terminal], tx, ty, "m4" if kind == "m4" else "m2"))
+            right = origin + max(bbox.right, max(t[1] for t in terminals) + 0.5)
+            x = snap(right + GAP)
+            height = max(height, base_y + bbox.top)
+        right_edge = max(right_edge, x)
+
+        nets = []
+        for line in lines:
+            if line[0] == index and line[1] not in nets:
+                nets.append(line[1])
+
+        # the virtual grounds, the feedback nodes and the first-stage outputs take the lowest
+        # tracks, as adjacent pairs, to keep their lines short
+        sensitive = [net for net in SENSITIVE if net in nets]
+        nets = sensitive + [net for net in nets if net not in sensitive]
+        y = snap(height + CHANNEL_CLEAR)
+        for net in nets:
+            track_y[index, net] = y
+            y = snap(y + (SENSITIVE_PITCH if net in sensitive else TRACK_PITCH))
+        row_base = snap(y + ROW_GAP)
+
+    # spines on metal4 for nets in more than one row, on the side nearer their terminals
+    spine_x = {}
+    sides = {"left": 0, "right": 0}
+    for net in dict.fromkeys(net for _, net in track_y):
+        rows = [r for r, n in track_y if n == net]
+        if len(rows) < 2:
+            continue
+        xs = [line[2] for line in lines if line[1] == net]
+        side = "left" if sum(xs) / len(xs) < right_edge / 2 else "right"
+        step = sides[side]
+        sides[side] += 1
+        spine_x[net] = -SPINE_CLEAR - step * SPINE_PITCH if side == "left" else right_edge + SPINE_CLEAR + step * SPINE_PITCH
+        ys = [track_y[r, net] for r in rows]
+        drawing.box(M4, db.DBox(spine_x[net] - LINE_M4 / 2, min(ys) - 0.2, spine_x[net] + LINE_M4 / 2, max(ys) + 0.2))
+        for y in ys:
+            drawing.via3(spine_x[net], y)
+
+    for (index, net), y in track_y.items():
+        xs = [line[2] for line in lines if line[0] == index and line[1] == net]
+        if net in spine_x:
+            xs.append(spine_x[net])
+        drawing.box(M3, db.DBox(min(xs) - 0.3, y - TRACK_WIDTH / 2, max(xs) + 0.3, y + TRACK_WIDTH / 2))
+    for index, net, lx, ly, layer in lines:
+        y = track_y[index, net]
+        if layer == "m2":
+            drawing.box(M2, db.DBox(lx - LINE_M2 / 2, ly, lx + LINE_M2 / 2, y))
+            drawing.via2(lx, y)
+        else:
+            drawing.box(M4, db.DBox(lx - LINE_M4 / 2, ly, lx + LINE_M4 / 2, y))
+            drawing.via3(lx, y)
+
+    # port labels on the first track of each port
+    ports = subcircuits["integrator1"]["ports"]
+    first_track = {}
+    for (index, net), y in track_y.items():
+        if net not in first_track:
+            xs = [line[2] for line in lines if line[0] == index and line[1] == net]
+            first_track[net] = (min(xs), y)
+    for port in ports:
+        if port not in first_track:
+            continue
+        px, py = first_track[port]
+        top.shapes(layout.layer(*M3_LABEL)).insert(db.DText(port, db.DTrans(px, py)))
+        top.shapes(layout.layer(*M3_PIN)).insert(db.DBox(px - 0.1, py - 0.1, px + 0.1, py + 0.1))
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    missing = [p for p in ports if p not in first_track]
+    print(f"{len(row)} units, {len(first_track)} nets, {len(spine_x)} spines, "
+          f"{top.dbbox().width():.1f} x {top.dbbox().height():.1f} um"
+          + (f", ports not drawn: {' '.join(missing)}" if missing else ""))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=str(ROOT / "build/gds/integrator1.gds"))
+    parser.add_argument("--work", default=str(ROOT / "build/layout/cells"))
+    parser.add_argument("--only", help="regular expression on flat device names, for partial runs")
+    args = parser.parse_args()
+    build(Path(args.out), Path(args.work), args.only)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

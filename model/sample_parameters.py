@@ -1,0 +1,451 @@
+"""Simulations of one mismatch sample that give the model its comparator thresholds, DAC
+unit currents and supply coupling."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import characterize as ch
+from .centering import PERIOD
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["dac_cell", "integrator1", "integrator2", "summing", "comparator", "quantizer", "bias"]
+VCM = 0.9
+REFP = 1.025
+REFN = 0.775
+ELEMENTS = 7
+
+# threshold ramp: a coarse pass finds each crossing, a fine pass walks a window around each
+COARSE_SPAN = 0.215               # V differential each side of zero, past the outer thresholds
+COARSE_STEP = 3e-3                # V differential per period
+# A comparator's threshold depends on its recent decisions by up to about 0.5 mV at
+# ss_cold, so each window reaches 1.5 mV past the coarse ramp's uncertainty.
+FINE_HALF_WINDOW = 3e-3
+FINE_STEP = 0.2e-3
+FINE_JUMP = 4                     # periods between windows
+FINE_APPROACH = 10e-3             # V below the first window at the start
+RAMP_LEAD = 3                     # periods before the ramp starts, for the latches to settle
+MAX_REGION = 1e-3                 # V, over which a comparator may decide both ways
+SAMPLE_AFTER_EDGE = 5e-9          # outputs read this long after each rising edge
+R_SUMMING = 3.0e3                 # summing node Thevenin resistance, each side
+
+# supply coupling
+RIPPLE_HZ = 500e3
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class SampleParameters:
+    thresholds_v: np.ndarray      # differential, comparator 0 (lowest) to 6
+    unit_sides: np.ndarray        # (7, 2): each unit's current as VGP and VGN see it
+    coupling: "Coupling"
+    region_v: float = 0.0         # widest input range over which a comparator decided both ways
+
+    @property
+    def element_errors(self):
+        """Relative error of each element's differential weight."""
+        weights = self.unit_sides.mean(axis=1)
+        return weights / weights.mean() - 1.0
+
+    @property
+    def spread_pct(self):
+        return 100 * float(np.std(self.element_errors, ddof=1))
+
+
+def cell_includes(netlist=None):
+    """The bench's own netlist of integrator1 when signoff gives one, and the schematics of
+    the rest."""
+    lines = []
+    given = ""
+    if netlist:
+        given = Path(netlist).read_text().lower()
+        lines.append(f".include {netlist}")
+    for cell in CELLS:
+        if f".subckt {cell} " not in given:
+            lines.append(f".include {ROOT}/netlist/{cell}.spice")
+    return "\n".join(lines)
+
+
+def top_cells():
+    """The retiming latch and the inverter of the top level, without the top cell itself."""
+    text = (ROOT / "netlist" / "hawcen.spice").read_text()
+    return text[:text.index(".subckt hawcen ")]
+
+
+def header_line(corner):
+    if corner.get("header_file"):
+        return f".include {corner['header_file']}\n"
+    return ch.header(corner)
+
+
+def bias_cell():
+    """The bias cell, fed from the bench reference pins through 50 ohm."""
+    return f"""vrefp_src refp_src 0 {REFP}
+rrefp refp_src refp 50
+vrefn_src refn_src 0 {REFN}
+rrefn refn_src refn 50
+xbias refp refn ib1 ib2 ibq idacp idacn vdda 0 bias
+vcm vcm_src 0 {VCM}
+rcm vcm_src vcm 60k"""
+
+
+def run(text, folder, name):
+    """One ngspice run in its own folder; a non-zero exit or an error line in the log fails it."""
+    try:
+        ch.run_deck(text, Path(folder), name)
+    except ch.CharacterizationError as error:
+        raise SimulationError(str(error)) from error
+    log = (Path(folder) / f"{name}.log").read_text(errors="replace")
+    bad = [line for line in log.splitlines() if "error" in line.lower()]
+    if bad:
+        raise SimulationError(f"ngspice reported errors in {Path(folder) / name}.log: {bad[:3]}")
+    return Path(folder)
+
+
+def read_figures(path, names):
+    """Lines `name = numbers` written by a deck; every expected name must be there."""
+    try:
+        figures = ch.read_figures(path)
+    except (ch.CharacterizationError, ValueError) as error:
+        raise SimulationError(str(error)) from error
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SimulationError(f"{path} lacks {', '.join(missing)}")
+    return figures
+
+
+# comparator thresholds
+
+def coarse_knots():
+    start = RAMP_LEAD * PERIOD
+    periods = int(np.ceil(2 * COARSE_SPAN / COARSE_STEP))
+    return [(0.0, -COARSE_SPAN), (start, -COARSE_SPAN), (start + periods * PERIOD, -COARSE_SPAN + periods * COARSE_STEP)]
+
+
+def fine_knots(centres):
+    """A slow ramp through a window around each centre, with a quick move between windows.
+    The ramp starts below the first window, so that every comparator enters its window from
+    a run of low decisions, as on the coarse ramp."""
+    centres = np.sort(np.asarray(centres, dtype=float))
+    if np.any(np.diff(centres) < 2 * FINE_HALF_WINDOW + FINE_STEP):
+        raise SimulationError(f"coarse thresholds too close for their windows: {np.round(1e3 * centres, 2)} mV")
+    periods = int(round(2 * FINE_HALF_WINDOW / FINE_STEP))
+    time = RAMP_LEAD * PERIOD
+    start = centres[0] - FINE_HALF_WINDOW - FINE_APPROACH
+    knots = [(0.0, start), (time, start)]
+    for centre in centres:
+        time += FINE_JUMP * PERIOD
+        knots.append((time, centre - FINE_HALF_WINDOW))
+        time += periods * PERIOD
+        knots.append((time, centre + FINE_HALF_WINDOW))
+    return knots
+
+
+def ramp_at(knots, times):
+    points = np.array(knots)
+    return np.interp(times, points[:, 0], points[:, 1])
+
+
+def threshold_deck(corner, knots, netlist=None):
+    vdd = corner["vdd"]
+    stop = knots[-1][0] + PERIOD
+    edge = PERIOD - SAMPLE_AFTER_EDGE
+    loads = "\n".join(f"xnext{k} d{k} next{k} vdda 0 hawcen_inv" for k in range(ELEMENTS))
+    pwl_p = " ".join(f"{t:.6e} {VCM + v / 2:.7f}" for t, v in knots)
+    pwl_n = " ".join(f"{t:.6e} {VCM - v / 2:.7f}" for t, v in knots)
+    return f"""* comparator thresholds of one sample: a slow differential ramp through the quantizer
+{header_line(corner)}
+{cell_includes(netlist)}
+{top_cells()}
+vdda vdda 0 {vdd}
+{bias_cell()}
+xload1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadn idacn idacn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadp idacp idacp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=12 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* clock through the top level's buffer, rising {1e9 * SAMPLE_AFTER_EDGE:g} ns before each multiple of the period
+vclk clk_src 0 pulse(0 {vdd} {edge - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})
+rclk clk_src clk 50
+xck1 clk ckn vdda 0 hawcen_inv wp=2.52 wn=1.26
+xck2 ckn ck vdda 0 hawcen_inv wp=7.56 wn=3.78
+xck3 ckn ckr vdda 0 hawcen_inv wp=5.04 wn=2.52
+xck4 ckr ckrb vdda 0 hawcen_inv wp=5.04 wn=2.52
+cwire_ck ck 0 60f
+cwire_ckr ckr 0 40f
+cwire_ckrb ckrb 0 40f
+
+* differential ramp through the summing node's resistance
+vrampp rampp 0 pwl({pwl_p})
+vrampn rampn 0 pwl({pwl_n})
+rsump rampp vqp {R_SUMMING:g}
+rsumn rampn vqn {R_SUMMING:g}
+xq vqp vqn refp refn ck d0 d1 d2 d3 d4 d5 d6 vcmq ibq vdda 0 quantizer
+{loads}
+
+.control
+save d0 d1 d2 d3 d4 d5 d6
+* the step is left to the edges: the ramp moves by a fraction of a millivolt between them
+tran {PERIOD:.6e} {stop:.6e} 0 1n
+linearize d0 d1 d2 d3 d4 d5 d6
+wrdata thresholds.dat d0 d1 d2 d3 d4 d5 d6
+quit
+.endc
+.end
+"""
+
+
+def read_outputs(path):
+    """Sampled comparator outputs: times and a (samples, 7) array."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2 * ELEMENTS:
+        raise SimulationError(f"{path} has shape {data.shape}, expected {2 * ELEMENTS} columns")
+    return data[:, 0], data[:, 1::2]
+
+
+def crossings(ramp, outputs, high, skip=RAMP_LEAD + 1):
+    """Input at which each output changes from low to high, and the ramp step there.
+
+    Near its threshold a comparator may decide both ways for a few periods (at ss_cold over
+    about 0.5 mV), so the threshold is read from the region between the first and the last
+    change: its start plus one step for each low sample in it, less half a step. For a clean
+    change that is the midpoint of the two edges around it. Each output must start low, end
+    high, and change within MAX_REGION past one step."""
+    ramp = np.asarray(ramp, dtype=float)[skip:]
+    levels = np.asarray(outputs, dtype=float)[skip:] > high
+    values, steps, widths = [], [], []
+    for k in range(levels.shape[1]):
+        column = levels[:, k]
+        changes = np.flatnonzero(np.diff(column.astype(int)))
+        if column[0] or not column[-1] or len(changes) == 0:
+            raise SimulationError(f"comparator {k}: output does not go from low to high over the ramp")
+        first, last = changes[0], changes[-1] + 1
+        step = (ramp[last] - ramp[first]) / (last - first)
+        width = ramp[last] - ramp[first] - step
+        if width > MAX_REGION + 1e-12:
+            raise SimulationError(f"comparator {k}: output changes {len(changes)} times over "
+                                  f"{1e3 * (ramp[last] - ramp[first]):.2f} mV of the ramp")
+        lows = np.count_nonzero(~column[first:last + 1])
+        values.append(ramp[first] + step * (lows - 0.5))
+        steps.append(np.max(np.diff(ramp[first:last + 1])))
+        widths.append(width)
+    values = np.array(values)
+    if np.any(np.diff(values) <= 0):
+        raise SimulationError(f"thresholds out of order: {np.round(1e3 * values, 2)} mV")
+    return values, np.array(steps), np.array(widths)
+
+
+def thresholds(corner, folder, netlist=None):
+    """The seven thresholds, differential volts, from a coarse and then a fine ramp."""
+    folder = Path(folder)
+    found = None
+    for name, knots in (("coarse", coarse_knots()), ("fine", None)):
+        knots = knots or fine_knots(found)
+        run(threshold_deck(corner, knots, netlist), folder / name, "thresholds")
+        times, outputs = read_outputs(folder / name / "thresholds.dat")
+        ramp = ramp_at(knots, times - SAMPLE_AFTER_EDGE)
+        found, steps, widths = crossings(ramp, outputs, corner["vdd"] / 2)
+    if np.any(steps > FINE_STEP * 1.01):
+        raise SimulationError("a threshold fell outside its fine window: "
+                              f"{np.round(1e3 * found, 2)} mV, steps {np.round(1e3 * steps, 3)} mV")
+    return found, float(np.max(widths))
+
+
+# DAC unit currents
+
+def trim_sources(code, vdd):
+    return "\n".join(f"vtrim{k} trim{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(6))
+
+
+def selects():
+    return " ".join(f"sel{k}" for k in range(ELEMENTS)) + " " + " ".join(f"selb{k}" for k in range(ELEMENTS))
+
+
+def dac_deck(corner, code, netlist=None):
+    vdd = corner["vdd"]
+    sources = "\n".join(f"vsel{k} sel{k} 0 0\nvselb{k} selb{k} 0 {vdd}" for k in range(ELEMENTS))
+    steps = []
+    for state, (sel, selb) in (("low", (0, vdd)), ("high", (vdd, 0))):
+        steps += [f"alter vsel{k} dc={sel}\nalter vselb{k} dc={selb}" for k in range(ELEMENTS)]
+        steps += ["op", f"echo \"all_{state} = $&i(vgp) $&i(vgn)\" >> dac.txt"]
+        for k in range(ELEMENTS):
+            steps += [f"alter vsel{k} dc={selb}", f"alter vselb{k} dc={sel}", "op",
+                      f"echo \"unit{k}_{state} = $&i(vgp) $&i(vgn)\" >> dac.txt",
+                      f"alter vsel{k} dc={sel}", f"alter vselb{k} dc={selb}"]
+    body = "\n".join(steps)
+    return f"""* DAC unit currents of one sample: each cell flipped against the other six
+{header_line(corner)}
+{cell_includes(netlist)}
+vdda vdda 0 {vdd}
+{bias_cell()}
+xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadq ibq ibq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vrst rst 0 0
+{trim_sources(code, vdd)}
+{sources}
+
+* The bench holds both virtual grounds at VCM, as the opamp does in the loop, and reads
+* each side's current in its source. The input is held at VCM too, so R_in carries none.
+vgp vgp 0 {VCM}
+vgn vgn 0 {VCM}
+vin vin_src 0 {VCM}
+rinp vin_src inp 50
+rinn vin_src inn 50
+xdut inp inn vgp vgn op on op on {selects()} trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib1 idacp idacn vdda 0 integrator1
+rl2p op vl 50k
+rl2n on vl 50k
+rlfp op vl 6.8k
+rlfn on vl 6.8k
+vl vl 0 {VCM}
+
+.control
+shell rm -f dac.txt
+{body}
+quit
+.endc
+.end
+"""
+
+
+def unit_currents(figures):
+    """Each unit's current change at VGP and at VGN when it flips against the other six, from
+    both starting states. A flip moves the unit's source and sink together, so each side sees
+    their sum."""
+    sides = np.zeros((ELEMENTS, 2))
+    for state, sign in (("low", 1.0), ("high", -1.0)):
+        base = np.array(figures[f"all_{state}"])
+        for k in range(ELEMENTS):
+            # with SEL low the unit drives current into VGP (an ngspice source current is
+            # positive into its positive node), so flipping it lowers i(vgp) and raises i(vgn)
+            change = np.array(figures[f"unit{k}_{state}"]) - base
+            sides[k] += sign * np.array([-change[0], change[1]]) / 2
+    if np.any(sides <= 0):
+        raise SimulationError(f"a DAC unit does not steer the expected way: {np.round(1e6 * sides, 4)} uA")
+    return sides
+
+
+def dac_units(corner, code, folder, netlist=None):
+    folder = run(dac_deck(corner, code, netlist), Path(folder), "dac")
+    names = [f"{kind}_{state}" for kind in ["all"] + [f"unit{k}" for k in range(ELEMENTS)] for state in ("low", "high")]
+    return unit_currents(read_figures(folder / "dac.txt", names))
+# supply coupling
+
+def supply_deck(corner, code, netlist=None):
+    vdd = corner["vdd"]
+    # selects and trims from logic on VDDA, as the retiming latches are; four elements high first
+    logic = [f"esel{k} sel_src{k} 0 vdda 0 {int(k < 4)}\nrsel{k} sel_src{k} sel{k} 50\n"
+             f"eselb{k} selb_src{k} 0 vdda 0 {int(k >= 4)}\nrselb{k} selb_src{k} selb{k} 50" for k in range(ELEMENTS)]
+    logic += [f"etrim{k} trim_src{k} 0 vdda 0 {(code >> k) & 1}\nrtrim{k} trim_src{k} trim{k} 50" for k in range(6)]
+    flip = "\n".join(f"alter @esel{k}[gain] = {int(k >= 4)}\nalter @eselb{k}[gain] = {int(k < 4)}" for k in range(ELEMENTS))
+    measure = []
+    for name in ("four", "three"):
+        measure += ["op", f"echo \"offset_{name} = $&v(op) $&v(on) $&v(vcm)\" >> supply.txt",
+                    f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}",
+                    "let re_y = real(v(op) - v(on))", "let im_y = imag(v(op) - v(on))",
+                    f"echo \"coupling_{name} = $&re_y $&im_y\" >> supply.txt"]
+        if name == "four":
+            measure.append(flip)
+    measure = "\n".join(measure)
+    logic = "\n".join(logic)
+    return f"""* supply coupling of one sample: VDDA to the first integrator's differential output
+{header_line(corner)}
+{cell_includes(netlist)}
+vdda vdda 0 dc {vdd} ac 1
+{bias_cell()}
+xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadq ibq ibq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vrst rst 0 0
+{logic}
+
+* DC servo on the input, clamped to +-1 V, crossing over below 1 kHz
+.nodeset v(op)={VCM} v(on)={VCM} v(vgp)={VCM} v(vgn)={VCM} v(s)=0 v(si)=0
+gservo 0 si op on 1u
+csi si 0 26u
+bservo s 0 v = 1.0*tanh((6e-5*(v(op)-v(on)) + v(si))/1.0)
+esrcp inp_src vmidp s 0 0.5
+esrcn inn_src vmidn s 0 -0.5
+vmidp vmidp 0 dc {VCM} ac 0
+vmidn vmidn 0 dc {VCM} ac 0
+rsrcp inp_src inp 50
+rsrcn inn_src inn 50
+xdut inp inn vgp vgn op on op on {selects()} trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib1 idacp idacn vdda 0 integrator1
+rl2p op vl 50k
+rl2n on vl 50k
+rlfp op vl 6.8k
+rlfn on vl 6.8k
+vl vl 0 {VCM}
+clp op 0 60f
+cln on 0 60f
+
+.control
+shell rm -f supply.txt
+* with four elements high and then three, so that the part that follows the DAC level
+* can be told from the part that does not
+{measure}
+* signal transfer at the same frequency
+alter @vdda[acmag] = 0
+alter @vmidp[acmag] = 0.5
+alter @vmidn[acmag] = 0.5
+alter @vmidn[acphase] = 180
+ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}
+let h = (v(op) - v(on)) / (v(inp) - v(inn))
+let re_h = real(h)
+let im_h = imag(h)
+echo "signal = $&re_h $&im_h" >> supply.txt
+quit
+.endc
+.end
+"""
+
+
+@dataclass
+class Coupling:
+    """Supply coupling per volt of VDDA ripple at RIPPLE_HZ, as phasors."""
+    four: complex                 # VDDA to y1 differential, four elements high
+    three: complex                # the same, three high
+    signal: complex               # input differential to y1 differential
+
+    @property
+    def additive(self):
+        """The part that does not follow the DAC level, referred to the differential input."""
+        return (self.four + self.three) / 2 / self.signal
+
+    def dac_gain(self, full_scale_diff):
+        """Relative change of the DAC full scale. The odd part is the output of one unit's
+        differential current (a level of 1/7) varying with the supply; a positive level takes
+        current from VGP, as a negative input would. full_scale_diff is the differential input
+        voltage that the whole DAC balances."""
+        return -(self.four - self.three) / 2 / self.signal / (full_scale_diff / ELEMENTS)
+
+    @property
+    def worst_db(self):
+        return 20 * np.log10(max(abs(self.four), abs(self.three)))
+
+
+def read_coupling(figures):
+    for name in ("four", "three"):
+        op, on, vcm = figures[f"offset_{name}"]
+        if max(abs(op - vcm), abs(on - vcm)) > 0.05:
+            raise SimulationError(f"supply run: outputs {op:.3f} and {on:.3f} V are not within 50 mV of VCM")
+    values = {name: complex(*figures[name]) for name in ("coupling_four", "coupling_three", "signal")}
+    if any(v == 0 for v in values.values()):
+        raise SimulationError(f"supply run: no response ({values})")
+    return Coupling(values["coupling_four"], values["coupling_three"], values["signal"])
+
+
+def supply_coupling(corner, code, folder, netlist=None):
+    folder = run(supply_deck(corner, code, netlist), Path(folder), "supply")
+    names = ["offset_four", "offset_three", "coupling_four", "coupling_three", "signal"]
+    return read_coupling(read_figures(folder / "supply.txt", names))
+
+
+def simulate(corner, code, folder, netlist=None):
+    folder = Path(folder)
+    sides = dac_units(corner, code, folder / "dac", netlist)
+    coupling = supply_coupling(corner, code, folder / "supply", netlist)
+    found, region = thresholds(corner, folder / "thresholds", netlist)
+    return SampleParameters(found, sides, coupling, region)

@@ -56,20 +56,23 @@ The stretch rows are missed: SNDR 70 dB (model, 61.1 to 61.9 dB) and supply reje
 
 ## Using it
 
-The project needs the chip machine's tools (ngspice 45 with its vlnggen script, and Verilator) and
-the sign-off command `signoff`, which judges every figure against the locked limits in
+The project needs the chip machine's tools (ngspice 45 with its vlnggen script, Verilator, Magic
+and a Python with the klayout module in `$PYTHON_EXE`) and the sign-off command `signoff`, which judges every figure against the locked limits in
 `signoff/*.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
-Two commands do the work on a fresh machine:
+Two commands do the main work on a fresh machine, and the others keep records:
 
 | command | what it does |
 |---|---|
 | `make setup tone` | installs the Python packages, builds the logic library for d_cosim, runs the centering, then a -3 dBFS tone through the whole modulator at the typical corner and plots it to `doc/plots/tone_tt.png` |
 | `make setup test` | the unit tests (`python3 -m pytest -q tests`) |
+| `make layout` | draws the first integrator (`layout/integrator1.py`, devices from Magic's generators of the kit) into `build/gds/integrator1.gds` and its picture `doc/plots/integrator1_layout.png` |
+| `make crossings` | runs each block's shortest bench at the crossed corners that the locked set leaves out and writes `doc/records/crossings.md` (about 30 minutes on 3 cores; gates nothing) |
+| `make offset-record` | the model's SNDR against comparator offset sigma, `doc/records/offset_seeds.md` (gates nothing) |
 
-CI (`.ci/run`) runs both, then `signoff run` on every configuration in `signoff/` and prints
-`signoff/pending`.
+CI (`.ci/run`) runs the unit tests and `make all` (logic, layout, centering), then `signoff run`
+on every configuration in `signoff/` and prints `signoff/pending`.
 
 ## Design centering
 
@@ -87,12 +90,14 @@ common to all corners with one trim code per corner (`model/centering.py`). It w
 | folder | contents |
 |---|---|
 | `netlist/` | one SPICE subcircuit a block; `hawcen.spice` is the top level; `centering.spice` and `trim_table.csv` are generated |
+| `layout/` | the layout script of the drawn core and the script that plots it |
 | `logic/` | DWA and output registers (SystemVerilog), and the d_cosim wrapper |
 | `model/` | NTF synthesis, jitter, loop model, characterization and centering |
-| `measure/` | SNDR, sine fit, peaks and runs, used by the benches |
+| `measure/` | SNDR, sine fit, peaks and runs, saturation margins, used by the benches |
 | `benches/` | ngspice decks and the command benches of the whole modulator |
 | `signoff/` | configurations, locked limits, pending list |
-| `doc/` | datasheet, design review table, design notes, model records |
+| `doc/` | datasheet, design review table, design notes, model and crossing records |
+| `tests/faults/` | planted faults, each a patch applied to a copy by `signoff run` |
 
 ## Run time
 

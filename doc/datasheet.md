@@ -3,9 +3,10 @@
 HAWCEN is a second-order continuous-time delta-sigma modulator on SKY130 for a 1 MHz
 baseband. It samples at 64 MS/s (OSR 32) with a 3-bit flash quantizer, a seven-element
 current-steering NRZ DAC with data-weighted averaging, and an opamp-RC loop filter whose
-feedforward and excess-loop-delay resistors come from design centering. This revision is a
-first cut on transistors at the schematic level, with estimated junction areas and wire loads.
-Nothing is laid out yet.
+feedforward and excess-loop-delay resistors come from design centering. This revision is on
+transistors at the schematic level, with estimated junction areas and wire loads, and the first
+integrator has a first-cut layout that passes DRC and LVS (its extracted netlist is judged on its
+own, the whole modulator still runs its schematic).
 
 Every figure below names the run that made it. "tone", "spectrum", "loop1" and so on are
 benches of `signoff/hawcen.toml`, run by `signoff run` or `signoff sim` on the schematic
@@ -20,15 +21,15 @@ same corner; "centering" figures come from `make centering` (build/centering/rep
 | INP, INN | input | 0.9 V common mode, ±0.5 V differential peak is 0 dBFS |
 | VREFP, VREFN | input | reference, 1.025 V and 0.775 V; the ladder spans their difference and the DAC full scale is (VREFP − VREFN)/R_ref |
 | CLK | input | 64 MHz, 50 % duty; comparators decide on the rising edge |
-| RST_N | input | low resets both integrators and holds the DWA pointer |
+| RST_N | input | low resets both integrators and holds the DWA pointer; hold it low for at least 15 µs after the supply ramp, because it also bypasses the DAC gate filters for start-up |
 | TRIM[5:0] | input | capacitor-bank code, static, from the trim table |
 | THERM[6:0], SUM[2:0] | output | comparator code and its count, registered on the falling edge |
 
 ## Operation
 
 The input is summed with the DAC current at the first integrator's virtual grounds through
-R_in, which is split into two halves with a 7.9 pF capacitor between the midpoints (a 3.9 MHz
-pole at typical that takes 8 dB off a 9 MHz input). The first integrator (OTA1: telescopic
+R_in, which is split into three 3.5 kΩ parts with a 7.9 pF capacitor across each inner pair of
+nodes. The two poles take 13 dB off a 9 MHz input and 0.5 dB off the band edge at typical. The first integrator (OTA1: telescopic
 first stage, Miller output stage, replica CMFB sensing the feedback side) drives the second
 (OTA2: folded cascode) and, crossed, the passive summing node. R_g from the second integrator
 back to the first places the NTF zeros in band. The ELD path is seven resistors a side driven
@@ -37,7 +38,7 @@ counts the code and rotates the DAC elements, and negative-edge flip-flops made 
 transistors retime the selects, so the DAC and the ELD path switch half a period after the
 decision.
 
-The loop's NTF has optimised zeros and an out-of-band gain of 1.85, chosen by the centering as
+The loop's NTF has optimised zeros and an out-of-band gain of 1.90, chosen by the centering as
 the lowest J + 3Q among the NTFs whose continuous quantizer input stays under 90 % of the ladder
 and whose integrators stay within 0.6 V differential at -3 dBFS at every corner (model).
 
@@ -48,7 +49,7 @@ generated table (netlist/trim_table.csv, from `make centering`) is:
 
 | corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| code | 27 | 8 | 3 | 57 |
+| code | 25 | 6 | 2 | 55 |
 
 ## Plots
 
@@ -61,6 +62,15 @@ one period of a -3 dBFS, 250 kHz tone, from reset (bench tone, tt, schematic).
 
 The output spectrum of the spectrum run at typical: 1024 samples of the output code, Hann
 window, -3 dBFS at 312.5 kHz (bench spectrum, tt, schematic). The dashed line is the band edge.
+The tone and spectrum plots come from the design at commit 4ed4d7d, before the changes of the
+third design review, and were not made again.
+
+![First integrator layout](plots/integrator1_layout.png)
+
+The first-cut layout of the first integrator, 893 by 482 µm (`make layout`). Devices stand in
+six rows, each terminal rises to a horizontal track of its net, and nets shared between rows are
+joined at the edges. It passes Magic's and KLayout's DRC and matches the schematic in netgen
+(`signoff run signoff/integrator1.toml`).
 
 ## Performance
 
