@@ -22,37 +22,55 @@ code differs between corners.
 
 ## Results
 
-All figures come from one `signoff run signoff/hawcen.toml` at commit 4ed4d7d on the schematic
-netlists with estimated junction areas and wire loads (no layout yet), except where another run
-is named. Limits are the specification's; "model" marks a figure of the Python model.
+The figures below come from the whole `signoff run signoff/hawcen.toml` of one `.ci/run` on a
+clean clone of commit 8265d06, on the schematic netlists with estimated junction areas and wire
+loads (the first integrator's now only at its ports, in the top level, because its layout
+exists), except where the source column names another run. The first integrator is laid out
+(first cut, `make layout`), and `signoff run signoff/integrator1.toml` judges its DRC, LVS,
+extraction and phase margin on the extracted netlist; the whole modulator still simulates its
+schematic. Limits are the specification's; "model" marks a figure of the Python model.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| SNDR, -3 dBFS, whole modulator (sndr_transistors) | ≥ 66 dB | 70.4 | | | | transistors, spectrum bench: 72.6 dB from the transient with the front end's .noise estimate (47.2 µV in 1 MHz) added |
-| continuous quantizer-input peak, -3 dBFS (quantizer_range) | ≤ 100 % | 78.1 | 70.1 | 69.5 | 74.8 | transistors, tone bench |
-| longest full-scale run (full_scale_run) | ≤ 4 | 0 | 0 | 0 | 0 | transistors, tone bench |
-| tone gain error (tone_gain) | ≤ 3 % | 0.19 | 2.23 | 2.85 | 2.11 | transistors, tone bench |
-| power while converting (power) | ≤ 7.5 mW | 3.26 | 2.11 | 2.81 | 4.91 | transistors, tone bench; the logic in d_cosim draws none (not yet estimated) |
-| supply rejection at 500 kHz, worst of 10 samples (psrr) | ≥ 46 dB | 52.8 | 51.9 | 48.9 | 50.3 | schematic, psrr bench, after trim |
-| phase margin, first opamp, differential (pm_diff) | ≥ 55° | 96.1 | 97.9 | 97.6 | 99.7 | schematic, loop1 |
-| phase margin, first opamp, common mode (pm_cmfb) | ≥ 50° | 57.5 | 57.7 | 58.9 | 57.2 | schematic, loop1 |
-| phase margin, second opamp (pm2_diff, pm2_cmfb) | ≥ 55°, ≥ 50° | 85.9, 71.9 | 87.8, 74.5 | 86.7, 74.4 | 84.4, 69.0 | schematic, loop2 |
-| DAC reference loop margin (reference_pm) | ≥ 50° | 79.6 | 80.9 | 81.2 | 80.2 | schematic, reference |
-| bias start-up (startup) | ≤ 50 µs | 0.46 | 1.47 | 0.51 | 0.45 | schematic, startup |
-| comparator delay, 10 mV (comparator_delay) | ≤ 2 ns | | 0.79 | 0.82 | | schematic, comparator |
-| comparator offset sigma, 30 samples (comparator_offset) | ≤ 20 mV | 5.5 | | | | schematic, offset |
-| SNDR with every impairment (sndr) | ≥ 64 dB | 61.6 | 61.9 | 61.7 | 61.1 | model: unmet, see signoff/pending |
+| SNDR with every impairment, worst of 10 samples (sndr) | ≥ 64 dB | 66.0 | 65.5 | 65.7 | 66.1 | model, each sample's own thresholds, DAC units and supply coupling; medians 67.5 to 68.3 dB |
+| SNDR, -3 dBFS, whole modulator (sndr_transistors) | ≥ 66 dB | see below | | | | transistors, spectrum bench |
+| continuous quantizer-input peak, -3 dBFS (quantizer_range) | ≤ 100 % | 81.0 | 73.5 | 72.5 | 89.8 | transistors, tone bench |
+| longest full-scale run (full_scale_run) | ≤ 4 | 0 | 0 | 0 | 1 | transistors, tone bench |
+| tone gain error (tone_gain) | ≤ 3 % | 0.21 | 2.44 | 3.05 | 2.19 | transistors, tone bench; unmet at ss_hot, see `signoff/pending` |
+| power while converting (power) | ≤ 7.5 mW | 3.34 | 2.22 | 2.95 | 4.96 | transistors, tone bench; the logic in d_cosim draws none (not yet estimated) |
+| supply rejection at 500 kHz, worst of 10 samples (psrr) | ≥ 46 dB | 50.1 | 45.6 | 45.3 | 52.0 (9 samples) | schematic, psrr bench with the bias cell; unmet, see `signoff/pending` |
+| phase margin, first opamp, differential (pm_diff) | ≥ 55° | 105.2 | 104.9 | 106.9 | 113.4 | schematic, loop1; 108.4, 106.4, 108.9 and 116.1 extracted (integrator1.toml) |
+| phase margin, first opamp, common mode (pm_cmfb) | ≥ 50° | 56.5 | 56.9 | 57.6 | 56.1 | schematic, loop1 |
+| phase margin, second opamp (pm2_diff, pm2_cmfb) | ≥ 55°, ≥ 50° | 86.0, 71.9 | 87.8, 74.5 | 86.8, 74.4 | 84.5, 69.0 | schematic, loop2 |
+| DAC reference loop margin (reference_pm) | ≥ 50° | 66.8 | 69.5 | 69.1 | 65.8 | schematic, reference |
+| bias start-up with its real loads (startup) | ≤ 50 µs | 18.6 | 20.0 | 8.1 | 4.4 | schematic, startup; RST_N held low for 20 µs |
+| comparator delay, 10 mV (comparator_delay) | ≤ 2 ns | | 1.14 | 1.13 | | schematic, comparator |
+| comparator offset sigma, 30 samples (comparator_offset) | ≤ 20 mV | 3.62 | | | | schematic, offset |
 | jitter code against its closed form and the cited figures | ≤ 5 %, ≤ 10 % | 0.29, 0.32, 0.10 | | | | model, jitter bench |
 
-The project's own rows: a 0 dBFS tone at 250 kHz peaks the quantizer input at 90.1 % with
-runs of at most one full-scale code (tone_full, tt); a 0 dBFS tone at 9 MHz peaks it at 140.5 %
-(blocker, tt), which is unmet and listed in `signoff/pending`; with the input cut at ss_cold and
-ff_hot the virtual-ground common mode stays within 18 and 26 mV of 0.9 V, the output common
-mode within 5 and 11 mV, the input pair's current within 3.5 and 7.3 % and IB1 within 0.5 %
-(input_cut).
+The project's own rows: the smallest vds - vdsat of the first opamp's signal path over a 0.6 V
+differential output swing is 88, 66, 92 and 108 mV at the four corners, and of the DAC's unit
+and cascode devices 152, 198, 143 and 99 mV (headroom, limit 50 mV). With the input cut at
+ss_cold and ff_hot the virtual-ground common mode stays within 18 and 26 mV of 0.9 V, the output
+common mode within 4 and 10 mV, the input pair's current within 3.3 and 7.1 % and IB1 within
+0.3 and 0.2 % (input_cut). A 0 dBFS tone at 250 kHz peaks the quantizer input at 95.4 % with runs of at most two
+full-scale codes (tone_full, tt), and a 0 dBFS tone at 9 MHz peaks it at 78.8 % with no
+full-scale run (blocker, tt), where it read 140.5 % before the input filter got its second pole.
 
-The stretch rows are missed: SNDR 70 dB (model, 61.1 to 61.9 dB) and supply rejection 55 dB
-(26 of 40 samples below, schematic).
+The spectrum run (sndr_transistors) had not finished in that CI run when these figures were
+written: under the load of the other benches it ran at about 8 s of CPU per clock period. Its
+figure is the one row of this table that the run does not give; the model gives 66.0 to 68.4 dB
+at tt over its 10 samples.
+
+The stretch rows are missed: SNDR 70 dB (model, 65.5 to 69.0 dB over the 40 samples) and supply
+rejection 55 dB (schematic).
+
+The crossed corners (sf and fs at both temperatures and supplies, ss at -40 C with low
+resistors and capacitors, ff at 85 C and 1.62 V, tt with split resistors and capacitors) are
+run by `make crossings`, outside CI, and recorded in `doc/records/crossings.md`. Its misses
+(supply rejection at the hot 1.62 V crossings, 47.9 mV of headroom on one cascode at fs, 85 C,
+1.98 V, and the trim range's end at ss, -40 C with low resistors and capacitors) are listed in
+`signoff/pending`.
 
 ## Using it
 
@@ -101,16 +119,20 @@ common to all corners with one trim code per corner (`model/centering.py`). It w
 
 ## Run time
 
-A whole-modulator transient costs 1.5 to 2.6 s of CPU per clock period (ngspice's own
-analysis time, printed by each bench as `cpu_s_per_period`). In one CI run of `.ci/run` on a
-clean clone (8 cores, benches side by side) the long benches took:
+A whole-modulator transient costs about 3.2 s of CPU per clock period on this design with little
+else running (a 500 ns run from reset, ngspice's own analysis time), no more than the design
+before the third review measured the same way beside it (3.6 s). Under the load of a whole CI
+run the same benches took more than twice as long. In the CI run at commit 8265d06 (8 cores,
+benches side by side, `cpu_s` of each bench):
 
 | bench | record | CPU |
 |---|---|---|
-| tone, each corner | reset, 1 µs settling, one 250 kHz period: 334 periods | 706 to 767 s |
-| tone_full | as tone, 0 dBFS | 672 s |
-| blocker | reset, 1 µs settling, 2 µs: 206 periods | 543 s |
-| spectrum | reset, 2 µs settling, 1024 samples: 1166 periods | 1742 s |
+| tone, each corner | reset, 1 µs settling, one 250 kHz period: 334 periods | 2399 to 2542 s |
+| tone_full | as tone, 0 dBFS | 2358 s |
+| blocker | reset, 1 µs settling, 2 µs: 206 periods | 1684 s |
+| model, each of 40 samples | block and threshold runs, 2^16 model periods | 126 to 165 s |
+| spectrum | reset, 2 µs settling, 1024 samples: 1166 periods | not finished after 55 minutes |
 
-CI's wall time is set by the spectrum run: `signoff run` on `signoff/hawcen.toml` took 29
-minutes and the whole of `.ci/run` 32 minutes, just over the 30 minutes CI aims at.
+The tone, tone_full and blocker benches now have 120 minutes each. The spectrum run sets CI's
+wall time, which we expect near 100 minutes, far over the 30 minutes that CI aims at; making the
+long transients cheaper is the next work on run time.

@@ -62,8 +62,9 @@ one period of a -3 dBFS, 250 kHz tone, from reset (bench tone, tt, schematic).
 
 The output spectrum of the spectrum run at typical: 1024 samples of the output code, Hann
 window, -3 dBFS at 312.5 kHz (bench spectrum, tt, schematic). The dashed line is the band edge.
-The tone and spectrum plots come from the design at commit 4ed4d7d, before the changes of the
-third design review, and were not made again.
+The tone plot comes from the tone run of the CI run at commit 8265d06 (`python3 -m
+benches.plot_tone` on its run folder); the spectrum plot still comes from the design at commit
+4ed4d7d, because that CI run's spectrum had not finished.
 
 ![First integrator layout](plots/integrator1_layout.png)
 
@@ -74,28 +75,30 @@ joined at the edges. It passes Magic's and KLayout's DRC and matches the schemat
 
 ## Performance
 
-Figures from `signoff run signoff/hawcen.toml` at commit 4ed4d7d (schematic netlists).
+Figures from the whole `signoff run signoff/hawcen.toml` of the CI run at commit 8265d06
+(schematic netlists, transistors unless marked model).
 
 | parameter | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| SNDR at -3 dBFS, transistors with the .noise estimate | 70.4 dB | | | | ≥ 66 dB |
-| SNDR at -3 dBFS, model with jitter, 20 mV σ offsets, DAC mismatch, noise | 61.6 dB | 61.9 dB | 61.7 dB | 61.1 dB | ≥ 64 dB (unmet) |
-| front-end noise in 1 MHz, input-referred, .noise with flicker | 47.2 µV | 49.1 µV | 54.0 µV | 44.7 µV | |
-| quantizer-input peak at -3 dBFS, continuous | 78.1 % | 70.1 % | 69.5 % | 74.8 % | ≤ 100 % |
-| gain error at 250 kHz | 0.19 % | 2.23 % | 2.85 % | 2.11 % | ≤ 3 % |
-| power | 3.26 mW | 2.11 mW | 2.81 mW | 4.91 mW | ≤ 7.5 mW at tt |
-| supply rejection at 500 kHz, worst of 10 samples | 52.8 dB | 51.9 dB | 48.9 dB | 50.3 dB | ≥ 46 dB |
+| SNDR at -3 dBFS, model with jitter, each sample's thresholds, DAC units and supply coupling, worst of 10 | 66.0 dB | 65.5 dB | 65.7 dB | 66.1 dB | ≥ 64 dB |
+| front-end noise in 1 MHz, input-referred, .noise with flicker | 49.4 to 50.3 µV | 51.4 to 52.7 µV | 57.4 to 58.4 µV | 46.8 to 47.6 µV | |
+| quantizer-input peak at -3 dBFS, continuous | 81.0 % | 73.5 % | 72.5 % | 89.8 % | ≤ 100 % |
+| gain error at 250 kHz | 0.21 % | 2.44 % | 3.05 % | 2.19 % | ≤ 3 % (unmet at ss_hot) |
+| power | 3.34 mW | 2.22 mW | 2.95 mW | 4.96 mW | ≤ 7.5 mW at tt |
+| supply rejection at 500 kHz, worst of 10 samples | 50.1 dB | 45.6 dB | 45.3 dB | 52.0 dB (9 samples) | ≥ 46 dB (unmet) |
 | reference pin current (each) | 0.78 µA | 0.72 µA | 0.68 µA | 0.87 µA | design target ≤ 1 µA |
+| 0 dBFS at 9 MHz, quantizer-input peak | 78.8 % | | | | project's ≤ 100 % |
 
 The power does not include the DWA logic, which runs inside d_cosim and draws no supply
 current in the simulation; the estimate from the hardened logic will be added with the flow.
+The SNDR of the whole modulator on transistors (spectrum bench) was not finished in that run.
 
 ## Known limitations
 
-- The model's SNDR misses 64 dB with comparator offsets at the specification's 20 mV σ; with
-  the comparators' own 5.5 mV σ it spreads from 61.3 to 68.5 dB over 20 draws
-  (doc/records/offset_seeds.md).
-- A 0 dBFS input at 9 MHz overloads the quantizer input (140 %), although the input filter
-  keeps the DAC in range.
-- The first integrator is not laid out, and the logic has not been through the flow.
-
+- The supply rejection misses 46 dB in two of ten mismatch samples at ss_hot and one at
+  ss_cold, and further at the hot 1.62 V crossings (doc/records/crossings.md).
+- The gain error at ss_hot is 3.05 %, because R_in and R_ref do not track in their end
+  resistance at the high resistor corner.
+- The first integrator's layout is a first cut: its virtual grounds carry 375 fF of wiring, and
+  the whole modulator is still simulated with the schematic.
+- The logic has not been through the flow.
