@@ -1,14 +1,21 @@
 HAWCEN loop1: differential and common-mode loop gain of the first integrator (Tian probes)
 .include $ROOT/netlist/dac_cell.spice
 .include $ROOT/netlist/integrator1.spice
+.include $ROOT/netlist/bias.spice
+.include $ROOT/netlist/comparator.spice
+.include $ROOT/netlist/quantizer.spice
 
-* supply and bias
+* supply, bench reference through 50 ohm, bias cell; VCM from the quantizer's ladder
 vdda vdda 0 {vdd}
-ib vdda ib 10u
-idacp idacp 0 9u
-idacn vdda idacn 9u
-vcmref vcmr 0 0.9
-rvcm vcmr vcm 60k
+vrefp_src refp_src 0 1.025
+rrefp refp_src refp 50
+vrefn_src refn_src 0 0.775
+rrefn refn_src refn 50
+xbias refp refn ib ib2 ibq idacp idacn vdda 0 bias
+xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xq vqp vqn refp refn 0 d0 d1 d2 d3 d4 d5 d6 vcm ibq vdda 0 quantizer
+rqp vqp vcm 1meg
+rqn vqn vcm 1meg
 
 * DC servo on the output difference, about 50 Hz crossover
 gservo 0 servo op on 1m
@@ -34,7 +41,8 @@ r2n on mid 50k
 cwop op 0 50f
 cwon on 0 50f
 
-* DAC code 4 high, 3 low; TRIM at code 32; RST low
+* DAC code 4 high, 3 low; TRIM at code 32, mid-range, because a deck cannot read the corner's code;
+* RST low
 vhi hi 0 {vddd}
 rhi hi hil 50
 xdut inp inn vgp vgn op on fp fn hil hil hil hil 0 0 0 0 0 0 0 hil hil hil 0 0 0 0 0 hil 0 vcm ib idacp idacn vdda 0 integrator1

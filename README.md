@@ -39,8 +39,8 @@ schematic. Limits are the specification's; "model" marks a figure of the Python 
 | tone gain error (tone_gain) | ≤ 3 % | 0.21 | 2.44 | 3.05 | 2.19 | transistors, tone bench; unmet at ss_hot, see `signoff/pending` |
 | power while converting (power) | ≤ 7.5 mW | 3.34 | 2.22 | 2.95 | 4.96 | transistors, tone bench; the logic in d_cosim draws none (not yet estimated) |
 | supply rejection at 500 kHz, worst of 10 samples (psrr) | ≥ 46 dB | 50.1 | 45.6 | 45.3 | 52.0 (9 samples) | schematic, psrr bench with the bias cell; unmet, see `signoff/pending` |
-| phase margin, first opamp, differential (pm_diff) | ≥ 55° | 105.2 | 104.9 | 106.9 | 113.4 | schematic, loop1; 108.4, 106.4, 108.9 and 116.1 extracted (integrator1.toml) |
-| phase margin, first opamp, common mode (pm_cmfb) | ≥ 50° | 56.5 | 56.9 | 57.6 | 56.1 | schematic, loop1 |
+| phase margin, first opamp, differential (pm_diff) | ≥ 55° | 104.6 | 109.8 | 106.1 | 99.6 | schematic, loop1 (`signoff sim`, after the CI run); 107.8, 111.1, 108.1 and 104.8 extracted (`signoff run signoff/integrator1.toml`) |
+| phase margin, first opamp, common mode (pm_cmfb) | ≥ 50° | 72.6 | 75.3 | 74.7 | 69.6 | schematic, loop1 (`signoff sim`, after the CI run) |
 | phase margin, second opamp (pm2_diff, pm2_cmfb) | ≥ 55°, ≥ 50° | 86.0, 71.9 | 87.8, 74.5 | 86.8, 74.4 | 84.5, 69.0 | schematic, loop2 |
 | DAC reference loop margin (reference_pm) | ≥ 50° | 66.8 | 69.5 | 69.1 | 65.8 | schematic, reference |
 | bias start-up with its real loads (startup) | ≤ 50 µs | 18.6 | 20.0 | 8.1 | 4.4 | schematic, startup; RST_N held low for 20 µs |
@@ -61,6 +61,11 @@ The spectrum run (sndr_transistors) had not finished in that CI run when these f
 written: under the load of the other benches it ran at about 8 s of CPU per clock period. Its
 figure is the one row of this table that the run does not give; the model gives 66.0 to 68.4 dB
 at tt over its 10 samples.
+
+The loop1 bench took the bias cell and the ladder's VCM after that CI run, in place of ideal
+bias currents and a 0.9 V source through 60 kΩ. The common-mode margin rose from 56 to 57
+degrees to 70 to 75 degrees, because the ladder tap's capacitor holds VCM still where the 60 kΩ
+source let the CMFB pair's drain capacitance move it; the table gives the new figures.
 
 The stretch rows are missed: SNDR 70 dB (model, 65.5 to 69.0 dB over the 40 samples) and supply
 rejection 55 dB (schematic).

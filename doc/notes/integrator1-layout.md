@@ -64,7 +64,7 @@ cells are drawn flat inside the core):
 | LVS (netgen) | match, 281 devices and 136 nets (lvs PASS) |
 | extraction | capacitance only, 14.6 pF of wiring in all (pex PASS) |
 | block size | 893 x 482 um, 0.431 mm2 |
-| pm_diff on the extracted netlist (loop1) | 108.4, 106.4, 108.9 and 116.1 deg at tt, ss_cold, ss_hot and ff_hot; limit 55 deg |
+| pm_diff on the extracted netlist (loop1, fed from the bias cell) | 107.8, 111.1, 108.1 and 104.8 deg at tt, ss_cold, ss_hot and ff_hot; limit 55 deg |
 | planted fault | caught (faults PASS) |
 
 Wiring capacitance per net, from build/extracted/integrator1.spice (all capacitors at the net):
