@@ -64,8 +64,9 @@ at tt over its 10 samples.
 
 The loop1 bench took the bias cell and the ladder's VCM after that CI run, in place of ideal
 bias currents and a 0.9 V source through 60 kΩ. The common-mode margin rose from 56 to 57
-degrees to 70 to 75 degrees, because the ladder tap's capacitor holds VCM still where the 60 kΩ
-source let the CMFB pair's drain capacitance move it; the table gives the new figures.
+degrees to 70 to 75 degrees. Which of the two differences moves it was not traced; the likely
+one is VCM, which the ladder tap's capacitor holds still at high frequency where the 60 kΩ source
+did not. The table gives the new figures.
 
 The stretch rows are missed: SNDR 70 dB (model, 65.5 to 69.0 dB over the 40 samples) and supply
 rejection 55 dB (schematic).
