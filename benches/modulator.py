@@ -119,11 +119,20 @@ def run(deck_text, name, timeout_s):
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=timeout_s)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "error" in text.lower() and "no error" not in text.lower():
-        bad = [l for l in text.splitlines() if "error" in l.lower()][:5]
-        raise BenchError(f"ngspice failed on {deck} ({result.returncode}): {bad}")
+    check_log(log.read_text(errors="replace"), deck, result.returncode)
     return folder
+
+
+def check_log(text, deck, returncode):
+    if returncode != 0 or "error" in text.lower() and "no error" not in text.lower():
+        bad = [l for l in text.splitlines() if "error" in l.lower()][:5]
+        raise BenchError(f"ngspice failed on {deck} ({returncode}): {bad}")
+
+    # a code model that cannot start (d_cosim without its library) only prints a
+    # message, and the run goes on with that model's outputs at zero
+    bad = [l for l in text.splitlines() if "Message:" in l and "fail" in l.lower()][:5]
+    if bad:
+        raise BenchError(f"a code model failed in {deck}: {bad}")
 
 
 def analysis_seconds(folder, name):

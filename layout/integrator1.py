@@ -19,17 +19,23 @@ M3, VIA3 = (70, 20), (70, 44)
 M4 = (71, 20)
 M3_LABEL, M3_PIN = (70, 5), (70, 16)
 
-GAP = 2.5              # between device boxes
+GAP = 1.5              # between device boxes, above the 1.27 um n-well spacing
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
 LINE_M2 = 0.2
 LINE_M4 = 0.4
-CHANNEL_CLEAR = 2.0    # from the tallest device to the first track
+CHANNEL_CLEAR = 1.0    # from the devices of a row to its first track
+MIM_CLEAR = 1.6        # the same where the row holds a MIM, whose metal3 keeps 1.34 um
 ROW_GAP = 4.0          # from the last track to the next row
 SPINE_CLEAR = 4.0      # from the rows to the first spine
 SPINE_PITCH = 1.0
-SENSITIVE_PITCH = 2.0  # wider spacing against coupling between the pairs
-SENSITIVE = ["OP", "xota/xb", "FP", "VGP", "VGN", "FN", "xota/xa", "ON"]
+SENSITIVE_PITCH = 3.0  # wider spacing against coupling between the pairs
+SENSITIVE_GAP = 2.0    # more from the last of them to the other tracks
+SHARE_CLEAR = 1.0      # between tracks that share a level
+SENSITIVE = ["VGP", "VGN", "FP", "FN"]
+DOWN_ROWS = [0, 1]     # their sensitive lines drop to tracks of their own below the row
+PAIR_SPINES = ["VGP", "VGN"]     # rise in the middle of the input pair
+OUTPUTS = ["OP", "xota/xb", "xota/xa", "ON"]  # lowest tracks of a channel, at the wider pitch
 FINGER_MAX = 20.0      # widest finger drawn
 SEGMENT_MAX = 45.0     # longest resistor segment
 PLATE_MAX = 30.0       # widest MIM unit the generator allows
@@ -127,6 +133,17 @@ def segments(device):
     return [device]
 
 
+def dropped_net(net):
+    """Nets that a row in DOWN_ROWS takes below it: the sensitive ones and the C1 bank's plates."""
+    return net in SENSITIVE or re.fullmatch(r"b[pn]\d", net) is not None
+
+
+def drop_order(nets):
+    """Dropped nets nearest the row first: the sensitive ones in their order, then the plates."""
+    dropped = {net for net in nets if dropped_net(net)}
+    return sorted(dropped, key=lambda net: (SENSITIVE.index(net) if net in SENSITIVE else len(SENSITIVE), net))
+
+
 def dummy(device, net):
     return dict(device, name=device["name"] + "_dummy", nets=[net] * len(device["nets"]), m=1)
 
@@ -173,7 +190,34 @@ def row_order(devices):
             if device["name"] not in placed and test(device["name"]):
                 place(device)
 
-    # row 0: input resistors as equal units between dummies
+    # row 0: the CMFB and the tail at the left end, next to the spines of their nets, then every
+    # device on a virtual ground, mirrored about the input pair where the virtual grounds' spines
+    # rise
+    bank = re.compile(r"x(mt[npk]|cb|mr[np]|cfix)([pn])\d?")
+    half = {side: [d for d in devices if bank.fullmatch(d["name"]) and bank.fullmatch(d["name"]).group(2) == side]
+            for side in "pn"}
+
+    # the reset switches next to the fixed part, so the last bit's capacitor ends the span
+    for side in "pn":
+        reset = [d for d in half[side] if d["name"].startswith("xmr")]
+        rest = [d for d in half[side] if d not in reset]
+        half[side] = rest[:1] + reset + rest[1:]
+
+    # CMFB pair around its sense device
+    interleave("D10200201D", ["xota/xmc1", "xota/xmc2", "xota/xmc3"],
+               {"xota/xmc1": 4, "xota/xmc2": 2, "xota/xmc3": 2})
+    leftover(lambda name: name in ("xota/xmct", "xota/xmcca", "xota/xmccb"))
+    leftover(lambda name: name in ("xota/xm2a", "xota/xm2b", "xota/xmt"))
+
+    # N half of the C1 bank and N hold devices
+    leftover(lambda name: name == "xota/xrsp")
+    for device in half["n"][::-1]:
+        place(device)
+    for name in ["xmhon", "xmhkn"]:
+        if name in by_name:
+            place(by_name[name])
+
+    # input resistors as equal units between dummies
     parts = ["xrinp1", "xrinn1", "xrinn2", "xrinp2", "xrinp3", "xrinn3"]
     if all(name in by_name for name in parts):
         add(dummy(by_name["xrinp1"], "VSS"))
@@ -183,19 +227,16 @@ def row_order(devices):
 
     # input pair, common centroid
     interleave("D01100110D", ["xota/xm1a", "xota/xm1b"], {"xota/xm1a": 4, "xota/xm1b": 4})
-    leftover(lambda name: name in ("xota/xm2a", "xota/xm2b", "xota/xmt"))
 
-    # CMFB pair around its sense device
-    interleave("D10200201D", ["xota/xmc1", "xota/xmc2", "xota/xmc3"],
-               {"xota/xmc1": 4, "xota/xmc2": 2, "xota/xmc3": 2})
-    leftover(lambda name: name in ("xota/xmct", "xota/xmcca", "xota/xmccb", "xota/xrsp", "xota/xrsn"))
-
-    # C1 bank, the N half mirrors the P half, with reset and hold beside it
-    bank = re.compile(r"x(mt[npk]|cb|mr[np]|cfix)([pn])\d?")
-    half_p = [d for d in devices if bank.fullmatch(d["name"]) and bank.fullmatch(d["name"]).group(2) == "p"]
-    half_n = [d for d in devices if bank.fullmatch(d["name"]) and bank.fullmatch(d["name"]).group(2) == "n"]
-    for device in half_p + half_n[::-1]:
+    # hold sense pair, P hold devices and P half
+    for name in ["xmhsn", "xmhsp", "xmhkp", "xmhop"]:
+        if name in by_name:
+            place(by_name[name])
+    for device in half["p"]:
         place(device)
+    leftover(lambda name: name == "xota/xrsn")
+
+    # the bank's logic and the hold's bias
     leftover(lambda name: name.startswith(("xmh", "xmri", "xmti")))
 
     # row 1: the steering switches of the DAC cells
@@ -291,35 +332,42 @@ def make_cells(row, folder):
     return keys
 
 
-# terminals of a generated cell, as (net index, x, y, layer) where a line starts
+# terminals of a generated cell, as (net index, x, y, layer, low) where a line starts; low is
+# (x, y) for a line that leaves downwards instead, or None
 
 def boxes(layout, cell, layer):
     region = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
     return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
 
 
-def fet_terminals(layout, cell, width):
-    """S/D stripes alternate source, drain; the top gate strips are joined into one bar."""
+def fet_terminals(layout, cell, width, gate_down=False):
+    """S/D stripes alternate source, drain; the top gate strips are joined into one bar, or the
+    bottom ones where the gate line leaves downwards."""
     ring = max(boxes(layout, cell, LI), key=lambda b: b.area())
     metal = boxes(layout, cell, M1)
     stripes = sorted([b for b in metal if abs(b.center().y) < width / 2],
                      key=lambda b: b.center().x)
     gates = [b for b in metal if b.center().y > width / 2]
+    lows = [b for b in metal if b.center().y < -width / 2]
     top = min(g.bottom for g in gates)
     shapes, terminals = [], []
     for index, stripe in enumerate(stripes):
-        y = stripe.top - 0.16
-        terminals.append((2 if index % 2 == 0 else 0, stripe.center().x, y, "m1"))
+        terminals.append((2 if index % 2 == 0 else 0, stripe.center().x, stripe.top - 0.16, "m1",
+                          (stripe.center().x, stripe.bottom + 0.16)))
     bar = db.DBox(min(g.left for g in gates), top, ring.right + 0.8, top + 0.23)
-    shapes.append((M1, bar))
 
     # the bottom gate strips of short fingers are under the minimum metal1 area
-    for strip in metal:
-        if strip.center().y < -width / 2 and strip.area() < 0.09:
+    for strip in lows:
+        if strip.area() < 0.09:
             shapes.append((M1, db.DBox(strip.left, snap5(strip.top - 0.09 / strip.width()) - 0.005,
                                        strip.right, strip.top)))
-    terminals.append((1, ring.right + 0.5, bar.center().y, "m1"))
-    terminals.append((3, ring.left + 0.085, ring.top - 0.4, "li"))
+    if gate_down:
+        bottom = max(g.top for g in lows)
+        bar = db.DBox(min(g.left for g in lows), bottom - 0.23, ring.right + 0.8, bottom)
+    shapes.append((M1, bar))
+    terminals.append((1, ring.right + 0.5, bar.center().y, "m1",
+                      (ring.right + 0.5, bar.center().y) if gate_down else None))
+    terminals.append((3, ring.left + 0.085, ring.top - 0.4, "li", None))
     return shapes, terminals
 
 
@@ -329,9 +377,9 @@ def res_terminals(layout, cell):
     low, high = pads[0], pads[-1]
     middle = snap5(low.center().y)
     shapes = [(M1, db.DBox(low.left, middle - 0.15, ring.right + 0.8, middle + 0.15))]
-    terminals = [(0, high.center().x, high.top - 0.2, "m1"),
-                 (1, ring.right + 0.5, middle, "m1"),
-                 (2, ring.left + 0.085, ring.top - 0.4, "li")]
+    terminals = [(0, high.center().x, high.top - 0.2, "m1", None),
+                 (1, ring.right + 0.5, middle, "m1", (ring.right + 0.5, middle)),
+                 (2, ring.left + 0.085, ring.top - 0.4, "li", None)]
     return shapes, terminals
 
 
@@ -339,8 +387,27 @@ def cap_terminals(layout, cell):
     """Each column of an array has its top plates and its bottom-plate strip on metal4."""
     terminals = []
     for plate in boxes(layout, cell, M4):
-        terminals.append((0 if plate.width() > 1 else 1, plate.center().x, plate.top - 0.3, "m4"))
+        terminals.append((0 if plate.width() > 1 else 1, plate.center().x, plate.top - 0.3, "m4",
+                          (plate.center().x, plate.bottom + 0.3)))
     return [], terminals
+
+
+def advance(layout, item):
+    """From the left edge of a device's cell to the next one's, past its gate line."""
+    cell = layout.cell(cell_key(item))
+    bbox = cell.dbbox()
+    model = item["device"]["model"]
+    if model.startswith("sky130_fd_pr__cap"):
+        terminals = cap_terminals(layout, cell)[1]
+    elif model.startswith("sky130_fd_pr__res"):
+        terminals = res_terminals(layout, cell)[1]
+    else:
+        terminals = fet_terminals(layout, cell, item["w"])[1]
+    return snap(max(bbox.right, max(t[1] for t in terminals) + 0.5) - bbox.left + GAP)
+
+
+def clearance(items):
+    return MIM_CLEAR if any(item["device"]["model"].startswith("sky130_fd_pr__cap") for item in items) else CHANNEL_CLEAR
 
 
 # drawing
@@ -395,57 +462,120 @@ def build(out, work, only=None):
     top = layout.create_cell("integrator1")
     drawing = Drawing(layout, top)
 
-    # rows, each with its channel of tracks above it
+    # rows, each with its channel of tracks above it, and in DOWN_ROWS with the
+    # sensitive tracks below it
     lines = []                  # (row, net, x, y from, layer)
     track_y = {}                # (row, net) to y
     right_edge = 0.0
     row_base = 0.0
+    pair_xs = []
     for index in sorted({item["row"] for item in row}):
+        items = [item for item in row if item["row"] == index]
+        down = index in DOWN_ROWS
         x = 0.0
-        height = row_base
-        for item in (item for item in row if item["row"] == index):
+        if down and pair_xs:
+            width = sum(advance(layout, item) for item in items)
+            x = snap(max(0.0, sum(pair_xs) / len(pair_xs) - width / 2))
+
+        # devices hang from the top of their row, so the short ones reach the channel with
+        # short lines; in a row that drops its sensitive lines they stand on the bottom
+        row_top = snap(row_base + max(layout.cell(cell_key(item)).dbbox().height() for item in items))
+        height = row_top
+        for item in items:
             device = item["device"]
+            nets = device["nets"]
             cell = layout.cell(cell_key(item))
             bbox = cell.dbbox()
             origin = snap(x - bbox.left)
-            base_y = snap(row_base - bbox.bottom)
+            base_y = snap(row_base - bbox.bottom) if down else snap(row_top - bbox.top)
+            if device["name"] in ("xota/xm1a", "xota/xm1b"):
+                pair_xs.append(origin + bbox.center().x)
             model = device["model"]
             if model.startswith("sky130_fd_pr__cap"):
                 shapes, terminals = cap_terminals(layout, cell)
             elif model.startswith("sky130_fd_pr__res"):
                 shapes, terminals = res_terminals(layout, cell)
+
+                # a dropped end takes the bottom pad
+                if down and dropped_net(nets[0]):
+                    nets = [nets[1], nets[0], nets[2]]
             else:
-                shapes, terminals = fet_terminals(layout, cell, item["w"])
+                shapes, terminals = fet_terminals(layout, cell, item["w"], down and dropped_net(nets[1]))
             top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(origin, base_y)))
             for layer, box in shapes:
                 drawing.box(layer, box.moved(origin, base_y))
-            for terminal, tx, ty, kind in terminals:
+            for terminal, tx, ty, kind, low in terminals:
+                net = nets[terminal]
+                if down and dropped_net(net):
+                    if low is None:
+                        raise ValueError(f"{device['name']}: {net} cannot leave downwards")
+                    tx, ty = low
                 tx, ty = snap5(tx + origin), snap5(ty + base_y)
                 if kind == "m1":
                     drawing.via1(tx, ty)
                 elif kind == "li":
                     drawing.mcon(tx, ty)
                     drawing.via1(tx, ty)
-                lines.append((index, device["nets"][terminal], tx, ty, "m4" if kind == "m4" else "m2"))
-            right = origin + max(bbox.right, max(t[1] for t in terminals) + 0.5)
-            x = snap(right + GAP)
+                lines.append((index, net, tx, ty, "m4" if kind == "m4" else "m2"))
+            x = snap(x + advance(layout, item))
             height = max(height, base_y + bbox.top)
         right_edge = max(right_edge, x)
 
+        # the first row drops its sensitive lines below the block, where nets whose spans do not
+        # overlap share a level: the virtual grounds nearest the row, and the bank's plates last
+        if down and not any(key[0] == index for key in track_y):
+            spans = {}
+            for line in lines:
+                if line[0] == index and dropped_net(line[1]):
+                    start, end = spans.get(line[1], (line[2], line[2]))
+                    spans[line[1]] = (min(start, line[2]), max(end, line[2]))
+            levels = []
+            for net in drop_order(spans):
+                start, end = spans[net]
+                if net in PAIR_SPINES and pair_xs:
+                    middle = sum(pair_xs) / len(pair_xs)
+                    start, end = min(start, middle - SENSITIVE_PITCH), max(end, middle + SENSITIVE_PITCH)
+                level = next((number for number, taken in enumerate(levels)
+                              if all(end + SHARE_CLEAR < left or start - SHARE_CLEAR > right for left, right in taken)),
+                             None)
+                if level is None:
+                    levels.append([])
+                    level = len(levels) - 1
+                levels[level].append((start, end))
+                track_y[index, net] = snap(row_base - clearance(items) - level * SENSITIVE_PITCH)
+
         nets = []
         for line in lines:
-            if line[0] == index and line[1] not in nets:
+            if line[0] == index and line[1] not in nets and (index, line[1]) not in track_y:
                 nets.append(line[1])
 
-        # the virtual grounds, the feedback nodes and the first-stage outputs take the lowest
-        # tracks, as adjacent pairs, to keep their lines short
-        sensitive = [net for net in SENSITIVE if net in nets]
-        nets = sensitive + [net for net in nets if net not in sensitive]
-        y = snap(height + CHANNEL_CLEAR)
-        for net in nets:
+        # the outputs and first-stage outputs take the lowest tracks, in pairs, to keep their
+        # lines short; rails shield them and the dropped tracks from the other nets
+        wide = [net for net in OUTPUTS if net in nets]
+        others = [net for net in nets if net not in wide]
+        above = [item for item in row if item["row"] == index + 1]
+        dropped = drop_order(net for item in above for net in item["device"]["nets"]) if index + 1 in DOWN_ROWS else []
+        if wide and "VSS" in others:
+            others = ["VSS"] + [net for net in others if net != "VSS"]
+        if dropped and "VDDA" in others:
+            others = [net for net in others if net != "VDDA"] + ["VDDA"]
+        y = snap(height + clearance(items))
+        for net in wide + others:
             track_y[index, net] = y
-            y = snap(y + (SENSITIVE_PITCH if net in sensitive else TRACK_PITCH))
-        row_base = snap(y + ROW_GAP)
+            y = snap(y + (SENSITIVE_PITCH if net in wide else TRACK_PITCH))
+            if wide and net == wide[-1]:
+                y = snap(y + SENSITIVE_GAP)
+
+        # the next row's dropped lines end on their own tracks at the top of this channel,
+        # so they cross no other net
+        if dropped:
+            y = snap(y - TRACK_PITCH + SENSITIVE_GAP + SENSITIVE_PITCH)
+            for net in dropped:
+                track_y[index + 1, net] = y
+                y = snap(y + SENSITIVE_PITCH)
+            row_base = snap(y - SENSITIVE_PITCH + clearance(above))
+        else:
+            row_base = snap(y + ROW_GAP)
 
     # spines on metal4 for nets in more than one row, on the side nearer their terminals
     spine_x = {}
@@ -456,9 +586,13 @@ def build(out, work, only=None):
             continue
         xs = [line[2] for line in lines if line[1] == net]
         side = "left" if sum(xs) / len(xs) < right_edge / 2 else "right"
-        step = sides[side]
-        sides[side] += 1
-        spine_x[net] = -SPINE_CLEAR - step * SPINE_PITCH if side == "left" else right_edge + SPINE_CLEAR + step * SPINE_PITCH
+        if net in PAIR_SPINES and pair_xs:
+            middle = sum(pair_xs) / len(pair_xs)
+            spine_x[net] = snap5(middle + (PAIR_SPINES.index(net) - 0.5) * SENSITIVE_PITCH)
+        else:
+            step = sides[side]
+            sides[side] += 1
+            spine_x[net] = -SPINE_CLEAR - step * SPINE_PITCH if side == "left" else right_edge + SPINE_CLEAR + step * SPINE_PITCH
         ys = [track_y[r, net] for r in rows]
         drawing.box(M4, db.DBox(spine_x[net] - LINE_M4 / 2, min(ys) - 0.2, spine_x[net] + LINE_M4 / 2, max(ys) + 0.2))
         for y in ys:

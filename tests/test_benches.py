@@ -41,3 +41,15 @@ def test_trim_code(tmp_path):
     assert mod.trim_code("ss_cold", table) == 8
     with pytest.raises(mod.BenchError):
         mod.trim_code("nokit", table)
+
+
+def test_check_log_fails_a_code_model_that_did_not_load():
+    mod.check_log("Total analysis time (seconds) = 1\nngspice-45 done\n", "x.sp", 0)
+    loaded_nothing = ("Instance: a.xdut.alogic   Message: d_cosim failed to load simulation binary "
+                      "build/logic/hawcen_logic.so.\nngspice-45 done\n")
+    with pytest.raises(mod.BenchError):
+        mod.check_log(loaded_nothing, "x.sp", 0)
+    with pytest.raises(mod.BenchError):
+        mod.check_log("Error: no such vector\n", "x.sp", 0)
+    with pytest.raises(mod.BenchError):
+        mod.check_log("", "x.sp", 1)

@@ -68,10 +68,12 @@ benches.plot_tone` on its run folder); the spectrum plot still comes from the de
 
 ![First integrator layout](plots/integrator1_layout.png)
 
-The first-cut layout of the first integrator, 893 by 482 µm (`make layout`). Devices stand in
-six rows, each terminal rises to a horizontal track of its net, and nets shared between rows are
-joined at the edges. It passes Magic's and KLayout's DRC and matches the schematic in netgen
-(`signoff run signoff/integrator1.toml`).
+The first-cut layout of the first integrator, 775 by 478 µm (`make layout`). Devices stand in
+six rows, and each terminal goes to a horizontal track of its net. The virtual grounds and the
+feedback nodes have tracks of their own below the two lowest rows, and their two rows are joined
+in the middle of the input pair. Other nets shared between rows are joined at the edges. It
+passes Magic's and KLayout's DRC and matches the schematic in netgen (`signoff run
+signoff/integrator1.toml`).
 
 ## Performance
 

@@ -12,24 +12,34 @@ Devices stand in six rows, bottom first:
 
 | row | contents |
 |---|---|
-| 0 | input resistors, input pair, standby pair and tail, CMFB, C1 bank with reset, trim inverters and VG hold |
-| 1 | steering switches and switch dummies of the DAC cells |
+| 0 | CMFB and tail at the left end, then every device on a virtual ground mirrored about the input pair (N half of the C1 bank, N hold devices, input resistors, input pair, hold sense pair and P devices, P half), then trim and reset inverters and the hold's bias |
+| 1 | steering switches and switch dummies of the DAC cells, centred on the virtual grounds' spines |
 | 2 | DAC array: source units, source cascodes, sink units, sink cascodes |
 | 3 | rest of the opamp: bias, cascodes, loads, output stage, Miller capacitors |
 | 4 | DAC references, cascode-gate generators, filter bypass switches |
 | 5 | gate-filter resistors and capacitors, input filter capacitors |
 
-Every terminal rises on its own vertical line, metal2 from a transistor or resistor and metal4
-from a MIM plate, to one metal3 track per net in a channel above its row. A net that is used
-in several rows has a metal4 spine at the left or right edge of the block, on the side nearer
-its terminals, with a via to its track in each row. Because every line has its own x and
-every track its own y, no two nets can touch, and the scheme needs no router.
+Every terminal leaves on its own vertical line, metal2 from a transistor or resistor and metal4
+from a MIM plate, to the metal3 track of its net in that row. A net that is used in several rows
+has a metal4 spine at the left or right edge of the block, on the side nearer its terminals,
+with a via to its track in each row. Because every line has its own x and every track its own y
+(or, below row 0, a span of its own), no two nets can touch, and the scheme needs no router.
 
-The virtual grounds, the feedback nodes, the first-stage outputs and the outputs take the
-lowest tracks of a channel, at 2 um pitch instead of 0.8 um, which keeps their lines short and
-their coupling low. Their order (OP, xb, FP, VGP, VGN, FN, xa, ON) is symmetric, so each
-virtual ground lies next to its own feedback node and the two sides see the same neighbours. Every port of integrator1 is labelled on metal3 in the top cell, on the
-first track of its net.
+Most lines go up to a channel above their row, and the devices of rows 2 to 5 hang from the top
+of their row so that short devices have short lines. Rows 0 and 1 stand on the bottom and send
+VGP, VGN, FP and FN (and in row 0 the bank plates bp and bn) down to tracks of their own, so no
+line of another net crosses them:
+
+- row 0's go under the block, where nets whose spans do not overlap share a level (VGP with FN,
+  VGN with FP, the twelve plates on one level),
+- row 1's go to the top of channel 0, with a VDDA track between them and the channel's other
+  tracks.
+
+VGP and VGN are joined between the two by metal4 spines 3 um apart in the middle of the input
+pair. OP, xb, xa and ON take the lowest tracks of their channels at 3 um pitch, with VSS as the
+next track. Every port of integrator1 is labelled on metal3 in the top cell, on the first track
+of its net. The wiring capacitance and how it was brought down are in
+integrator1-layout-wiring.md.
 
 Device sizes follow the schematic, split only where a generator or matching needs it:
 
@@ -46,8 +56,8 @@ Device sizes follow the schematic, split only where a generator or matching need
 | CMFB pair xmc2, xmc3 about xmc1 | 10 um units, xmc2 xmc1 xmc3 xmc1 xmc1 xmc3 xmc1 xmc2, dummies at the ends |
 | DAC array | four lines (source, source cascode, sink, sink cascode) with the same order: dummy, cells 0 2 4, unit copy or replica, reference, cell 3, reference, dummy, cells 5 6 1, dummy. The cells' and the references' centroids fall on the middle unit |
 | input resistors | six equal units, P1 N1 N2 P2 P3 N3, between two shorted dummies |
-| C1 bank | the N half is placed as the mirror image of the P half |
-| VGP/VGN, FP/FN | adjacent tracks in every channel, with spines side by side |
+| C1 bank | the N half is placed as the mirror image of the P half, about the input pair |
+| VGP/VGN, FP/FN | adjacent tracks at 3 um pitch, VGP and VGN with spines side by side |
 
 The arrays are one-dimensional, so the input pair and the DAC lines cancel a gradient along
 the row only. The DAC cells' switches (row 1) follow the cell order of the array, but they
@@ -62,21 +72,22 @@ cells are drawn flat inside the core):
 |---|---|
 | Magic full DRC, KLayout DRC of the kit | 0 errors each (drc PASS) |
 | LVS (netgen) | match, 281 devices and 136 nets (lvs PASS) |
-| extraction | capacitance only, 14.6 pF of wiring in all (pex PASS) |
-| block size | 893 x 482 um, 0.431 mm2 |
-| pm_diff on the extracted netlist (loop1, fed from the bias cell) | 107.8, 111.1, 108.1 and 104.8 deg at tt, ss_cold, ss_hot and ff_hot; limit 55 deg |
+| extraction | capacitance only, 13.0 pF of wiring in all (pex PASS) |
+| block size | 775 x 478 um, 0.371 mm2 |
+| pm_diff on the extracted netlist (loop1, fed from the bias cell) | 106.5, 110.2, 107.0 and 103.1 deg at tt, ss_cold, ss_hot and ff_hot; limit 55 deg |
 | planted fault | caught (faults PASS) |
 
-Wiring capacitance per net, from build/extracted/integrator1.spice (all capacitors at the net):
+Wiring capacitance per net, from build/signoff/integrator1/netlists/integrator1.spice (all
+capacitors at the net):
 
 | net | VGP | VGN | FP | FN | xota/xa | xota/xb | OP | ON |
 |---|---|---|---|---|---|---|---|---|
-| fF | 375 | 389 | 142 | 170 | 251 | 242 | 72 | 85 |
+| fF | 164 | 167 | 114 | 109 | 222 | 215 | 54 | 67 |
 
-The virtual grounds carry far more than the 20 fF estimate of the schematic. About 50 fF of
-each is coupling to the feedback node of the same side, which adds to C1, so the centering
-should be rerun on the extracted netlist before the trim table is trusted. FN carries 28 fF
-more than FP, 14 fF of it to VSS. That imbalance is not traced yet.
+The virtual grounds still carry far more than the 20 fF estimate of the schematic. About 41 fF
+of each is coupling to the feedback node of the same side, most of it inside the generated
+xcfixp cell, and adds to C1, so the centering should be rerun on the extracted netlist before
+the trim table is trusted.
 
 ## Layout fault
 
@@ -88,9 +99,9 @@ unmatched nets at xota/tail, xota/na and xota/nb, and `signoff run` reports the 
 
 ## Open items
 
-- The whole modulator (signoff/hawcen.toml) still simulates the schematic of this block. The
-  virtual grounds' wiring must come down first, and the centering must fit the extracted
-  netlist.
+- The whole modulator (signoff/hawcen.toml) still simulates the schematic of this block, and
+  the centering must fit the extracted netlist.
+- The virtual grounds are above the 150 fF aimed at (integrator1-layout-wiring.md).
 - The DAC switches, the hold devices and the reset switches have no dummies.
 - The arrays are single lines. A two-dimensional common-centroid placement of the input pair
   and the DAC units would also cancel a gradient across the rows.
