@@ -1,6 +1,7 @@
 comparator delay at the outermost thresholds, 10 mV overdrive
 
 .include $ROOT/netlist/comparator.spice
+.include $ROOT/netlist/bias.spice
 
 .param vcm=0.9 thr=0.1875 vod=0.01 per=15.625n t0=2n
 .csparam per={per}
@@ -19,9 +20,41 @@ xbn1 clkb clkin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xbp2 clk clkb vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbn2 clk clkb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* bias current from its own supply, so that i(vdda) is the comparator alone
+* bias cell and the quantizer's mirror on a supply of their own, so that i(vdda) is the
+* comparator alone; bench reference through 50 ohm
 vbias vbias 0 {vdd}
-ib vbias ibias 10u
+vrefp_src refp_src 0 1.025
+rrefp refp_src refp 50
+vrefn_src refn_src 0 0.775
+rrefn refn_src refn 50
+xbias refp refn ib1 ib2 ibq idacp idacn vbias 0 bias
+
+* the other consumers' reference devices
+xload1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadp idacp idacp vbias vbias sky130_fd_pr__pfet_01v8_lvt w=32 l=12 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=2
+xloadn idacn idacn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+
+* Copy of the quantizer's mirror, which tests/test_benches.py holds equal to the cell's.
+* The device under test sits on xmb6, the outermost comparator's output, and the other
+* six outputs feed copies of the comparator's bias diode.
+xmbn ibq ibq 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbs bp ibq 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbp bp bp vbias vbias sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb0 icmp0 bp vbias vbias sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb1 icmp1 bp vbias vbias sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb2 icmp2 bp vbias vbias sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb3 icmp3 bp vbias vbias sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb4 icmp4 bp vbias vbias sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb5 icmp5 bp vbias vbias sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb6 ibm bp vbias vbias sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vmib ibm ibias 0
+xcb0 icmp0 icmp0 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcb1 icmp1 icmp1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcb2 icmp2 icmp2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcb3 icmp3 icmp3 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcb4 icmp4 icmp4 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcb5 icmp5 icmp5 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * The overdrive alternates sign every period, so OUT toggles once per decision.
 * One run sits on +thr, the next on -thr.
@@ -55,13 +88,14 @@ cwire_out out 0 5f
 cwire_outb outb 0 5f
 
 .control
-save clk out outb vip vin vips vins vrp vrn vdda#branch
+save clk out outb vip vin vips vins vrp vrn vdda#branch vmib#branch
 let worst = 0
 let wrong = 0
 let kick = 0
 let kickdiff = 0
 let kickref = 0
 let iddsum = 0
+let ibsum = 0
 let side = 0
 while side < 2
   let sign = 1 - 2*side
@@ -145,6 +179,13 @@ while side < 2
     quit 1
   end
   let iddsum = iddsum + idd
+  let ib = -1
+  meas tran ib avg vmib#branch from=$&t0 to=$&tedge
+  if ib <= 0
+    echo "bias current not measured"
+    quit 1
+  end
+  let ibsum = ibsum + ib
   let side = side + 1
 end
 
@@ -157,10 +198,12 @@ let kick_mv = kick*1e3
 let kickdiff_mv = kickdiff*1e3
 let kickref_mv = kickref*1e3
 let idd_ua = -iddsum/2*1e6
+let ib_ua = ibsum/2*1e6
 echo "delay_ns = $&delay_ns"
 echo "kickback_mv = $&kick_mv"
 echo "kickback_diff_mv = $&kickdiff_mv"
 echo "kickback_ref_mv = $&kickref_mv"
 echo "idd_ua = $&idd_ua"
+echo "ib_ua = $&ib_ua"
 .endc
 .end

@@ -31,8 +31,9 @@ CROSSINGS = [
     dict(name="tt_rhigh_clow", process="tt", vdd=1.80, temp=27, res="high", cap="low"),
     dict(name="tt_rlow_chigh", process="tt", vdd=1.80, temp=27, res="low", cap="high"),
 ]
-DECKS = ["loop1", "loop2", "reference", "comparator", "input_cut"]
-COMMANDS = {"startup": "benches.startup", "headroom": "benches.headroom", "psrr": "benches.psrr"}
+DECKS = ["reference", "comparator", "input_cut"]
+COMMANDS = {"loop1": "benches.loop1", "loop2": "benches.loop2", "startup": "benches.startup",
+            "headroom": "benches.headroom", "psrr": "benches.psrr"}
 SAMPLES = {"psrr": 10}             # mismatch samples, where the locked row has them
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 WORK = mod.ROOT / "build" / "crossings"

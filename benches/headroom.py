@@ -49,10 +49,7 @@ vdda vdda 0 {vdd}
 vhi hi 0 {vdd}
 
 * bench reference through 50 ohm; VCM from the quantizer's ladder
-vrefp_src refp_src 0 1.025
-rrefp refp_src refp 50
-vrefn_src refn_src 0 0.775
-rrefn refn_src refn 50
+{mod.REFERENCE}
 xbias refp refn ib1 ib2 ibq idacp idacn vdda 0 bias
 xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xq vqp vqn refp refn 0 d0 d1 d2 d3 d4 d5 d6 vcm ibq vdda 0 quantizer

@@ -1,7 +1,9 @@
 """Decks around the whole modulator for the command benches (tone, spectrum)."""
 
 import csv
+import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -18,6 +20,24 @@ set ng_nomodcheck
 set norefvalue
 set ngbehavior=hsa
 """
+
+
+# the bench reference at the IP's VREFP and VREFN pins
+REFERENCE = """vrefp_src refp_src 0 1.025
+rrefp refp_src refp 50
+vrefn_src refn_src 0 0.775
+rrefn refn_src refn 50"""
+
+
+def input_servo(outp, outn):
+    """Differential input at 0.9 V with a DC servo that nulls the output difference."""
+    return f"""gservo 0 servo {outp} {outn} 1m
+cservo servo 0 10
+rservo servo 0 1meg
+einp inps 0 vol='0.9+max(-0.3,min(0.3,v(servo)/2))'
+einn inns 0 vol='0.9-max(-0.3,min(0.3,v(servo)/2))'
+rsrcp inps inp 50
+rsrcn inns inn 50"""
 
 
 class BenchError(RuntimeError):
@@ -38,12 +58,24 @@ def trim_code(corner, table=None):
     table = table or os.environ.get("HAWCEN_TRIM_TABLE") or ROOT / "netlist" / "trim_table.csv"
     with open(table) as handle:
         rows = [r for r in csv.reader(line for line in handle if not line.startswith("#"))]
+    if not rows or "corner" not in rows[0] or "code" not in rows[0]:
+        raise BenchError(f"{table} has no corner,code header")
     header, body = rows[0], rows[1:]
     for row in body:
         entry = dict(zip(header, row))
-        if entry["corner"] == corner:
-            return int(entry["code"])
+        if entry.get("corner") == corner:
+            try:
+                return int(entry["code"])
+            except (KeyError, ValueError):
+                raise BenchError(f"{table} gives no integer code for {corner}: {row}") from None
     raise BenchError(f"corner {corner} is not in {table}")
+
+
+def trim_nets(code, high):
+    """TRIM0 to TRIM5 for a code, as the net that drives each pin."""
+    if not 0 <= code < 64:
+        raise BenchError(f"trim code {code} is outside 0 to 63")
+    return [high if (code >> k) & 1 else "0" for k in range(6)]
 
 
 def centering_parameters(path=ROOT / "netlist" / "centering.spice"):
@@ -83,10 +115,7 @@ def top_deck(env, stimulus, analysis, saves, code, title):
 {(ROOT / 'netlist' / 'hawcen.spice').read_text()}
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
-vrefp_src refp_src 0 1.025
-rrefp refp_src refp 50
-vrefn_src refn_src 0 0.775
-rrefn refn_src refn 50
+{REFERENCE}
 vclk clk_src 0 pulse(0 {{vdd}} 0 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vddd}})
@@ -133,6 +162,51 @@ def check_log(text, deck, returncode):
     bad = [l for l in text.splitlines() if "Message:" in l and "fail" in l.lower()][:5]
     if bad:
         raise BenchError(f"a code model failed in {deck}: {bad}")
+
+
+def printed_figures(text):
+    """Every "name = number" line that a deck echoes, in order; a later line wins."""
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M):
+        try:
+            number = float(value)
+        except ValueError:
+            continue
+        if math.isfinite(number):
+            found[name] = value
+    return found
+
+
+def report(name, deck_text, code, figures, timeout_s):
+    """Run a deck, then print the named figures and the trim code, or fail with the deck's reason."""
+    log = Path(environment()["SIGNOFF_DIR"]) / f"{name}.log"
+    try:
+        run(deck_text, name, timeout_s)
+        text = log.read_text(errors="replace")
+    except (BenchError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+        text = log.read_text(errors="replace") if log.exists() else ""
+        reasons = [line for line in text.splitlines() if line.startswith("op_offset_mv")
+                   or line.startswith("no ") or "no figures" in line or "no margins" in line]
+        fail(f"{error} {' '.join(reasons)}")
+
+    values = printed_figures(text)
+    missing = [f for f in figures if f not in values]
+    if missing:
+        fail(f"{name}.log holds no {', '.join(missing)}")
+    for figure in figures:
+        print(f"{figure} = {values[figure]}")
+    print(f"trim_code = {code}")
+
+
+def block_bench(name, deck, figures, timeout_s=600):
+    """A block bench at the corner's trim code: deck(env, code) writes the deck."""
+    try:
+        env = environment()
+        code = trim_code(env["SIGNOFF_CORNER"])
+    except (BenchError, OSError, ValueError) as error:
+        fail(str(error))
+    report(name, deck(env, code), code, figures, timeout_s)
+    return 0
 
 
 def analysis_seconds(folder, name):

@@ -28,10 +28,7 @@ def deck(env, code):
 
 * supply with ripple, references through 50 ohm
 vdda vdda 0 dc {vdd} ac 1
-vrefp_src refp_src 0 1.025
-rrefp refp_src refp 50
-vrefn_src refn_src 0 0.775
-rrefn refn_src refn 50
+{mod.REFERENCE}
 
 xbias refp refn ib1 ib2 ibq idacp idacn vdda 0 bias
 
@@ -39,13 +36,7 @@ xbias refp refn ib1 ib2 ibq idacp idacn vdda 0 bias
 xq vqp vqn refp refn 0 d0 d1 d2 d3 d4 d5 d6 vcm ibq vdda 0 quantizer
 
 * input at 0.9 V with a DC servo on the output difference
-gservo 0 servo y1p y1n 1m
-cservo servo 0 10
-rservo servo 0 1meg
-einp inps 0 vol='0.9+max(-0.3,min(0.3,v(servo)/2))'
-einn inns 0 vol='0.9-max(-0.3,min(0.3,v(servo)/2))'
-rsrcp inps inp 50
-rsrcn inns inn 50
+{mod.input_servo("y1p", "y1n")}
 
 * logic levels come from VDDA and carry its ripple
 rhi vdda hil 50

@@ -26,10 +26,7 @@ def noise_deck(env, code):
 {mod.cell_includes(env)}
 .include {env['SIGNOFF_HEADER']}
 vdda vdda 0 {{vdd}}
-vrefp_src refp_src 0 1.025
-rrefp refp_src refp 50
-vrefn_src refn_src 0 0.775
-rrefn refn_src refn 50
+{mod.REFERENCE}
 xbias refp refn ib1 ib2 ibq idacp idacn vdda 0 bias
 xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xloadq ibq ibq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1

@@ -53,3 +53,35 @@ def test_check_log_fails_a_code_model_that_did_not_load():
         mod.check_log("Error: no such vector\n", "x.sp", 0)
     with pytest.raises(mod.BenchError):
         mod.check_log("", "x.sp", 1)
+
+
+def test_trim_code_refuses_a_garbled_table(tmp_path):
+    table = tmp_path / "trim.csv"
+    table.write_text("corner,code\ntt,twenty\n")
+    with pytest.raises(mod.BenchError):
+        mod.trim_code("tt", table)
+    table.write_text("corner;code\ntt;25\n")
+    with pytest.raises(mod.BenchError):
+        mod.trim_code("tt", table)
+    table.write_text("")
+    with pytest.raises(mod.BenchError):
+        mod.trim_code("tt", table)
+
+
+def test_trim_nets():
+    # 25 = 0b011001, TRIM0 first
+    assert mod.trim_nets(25, "hil") == ["hil", "0", "0", "hil", "hil", "0"]
+    assert mod.trim_nets(32, "hil") == ["0", "0", "0", "0", "0", "hil"]
+    for code in (-1, 64):
+        with pytest.raises(mod.BenchError):
+            mod.trim_nets(code, "hil")
+
+
+def test_printed_figures():
+    text = ("pm_diff_deg = 104.6\n"
+            "dm_fc               =  4.659e+07\n"
+            "output not within 50 mV of VCM, no figures\n"
+            "op_offset_mv = nan-ish\n"
+            "pm_diff_deg = 98.2\n"
+            "pm_cmfb_deg = nan\n")
+    assert mod.printed_figures(text) == {"pm_diff_deg": "98.2"}

@@ -1,12 +1,38 @@
-HAWCEN integrator2 loop margins (Tian probes at the outputs)
-.include $ROOT/netlist/integrator2.spice
+"""Second integrator's loop margins (Tian probes at the outputs), fed by the bias cell at the corner's trim code."""
 
-* supplies and references
-vdda vdda 0 {vdd}
+import sys
+
+from benches import modulator as mod
+
+FIGURES = ["op_offset_mv", "vdda_ma", "dm_loop_gain_db", "dm_crossover_mhz", "pm_diff_deg",
+           "cm_loop_gain_db", "cm_crossover_mhz", "pm_cmfb_deg", "a0_db"]
+
+
+def deck(env, code):
+    params = mod.centering_parameters()
+    trims = "\n".join(f"vtrim{k} trim{k} 0 {net}"
+                      for k, net in enumerate(mod.trim_nets(code, "{vdd}")))
+    return f"""* HAWCEN loop2: integrator2 loop margins (Tian probes at the outputs)
+.include {env['SIGNOFF_HEADER']}
+{mod.cell_includes(env)}
+
+* supply of the integrator alone, so that vdda_ma is its own current
+vdda vdda 0 {{vdd}}
 vss vss 0 0
-vcmsrc cmsrc 0 0.9
-rvcm cmsrc vcm 60k
-ibias vdda ib 10u
+
+* bias cell and ladder on a source of their own, bench reference through 50 ohm
+vddb vddb 0 {{vdd}}
+{mod.REFERENCE}
+xbias refp refn ibol ib ibq idacp idacn vddb vss bias
+
+* the first integrator's reference devices on IDACP and IDACN
+xloadp idacp idacp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=32 l=12 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=2
+xloadn idacn idacn vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+
+* VCM from the quantizer's ladder, clock held low
+xq vqp vqn refp refn vss d0 d1 d2 d3 d4 d5 d6 vcm ibq vddb vss quantizer
+rqp vqp vcm 1meg
+rqn vqn vcm 1meg
 
 * first integrator outputs, low impedance
 vysrc ysrc 0 0.9
@@ -17,16 +43,12 @@ rinn ysrc inn 1k
 vrgp rgp 0 0.9
 vrgn rgn 0 0.9
 
-* trim code 32, reset low
-vt5 trim5 0 {vdd}
-vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 0 0
-vt3 trim3 0 0
-vt4 trim4 0 0
+* trim code {code}, reset low
+{trims}
 vrst rst 0 0
 
 xdut inp inn vgp vgn op on fp fn rgp rgn trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib vdda vss integrator2
++ rg_l={params['rg_l']}
 
 * Tian probes between OP and FP, ON and FN
 vprp fp op dc 0 ac 0
@@ -41,9 +63,9 @@ rffn on sum 3.3k
 cwire_op op 0 50f
 cwire_on on 0 50f
 
-* lone opamp copy for the open-loop gain, on its own supply source
-vddol vddol 0 {vdd}
-ibol vddol ibol 10u
+* Lone opamp copy for the open-loop gain, on its own supply source. It takes IB1, whose
+* output device is a twin of IB2's, in place of the first integrator's reference diode.
+vddol vddol 0 {{vdd}}
 volp olp 0 dc 0.9 ac 0
 voln oln 0 dc 0.9 ac 0
 xol olp oln olop olon olop olon vcm ibol vddol vss int2_ota
@@ -57,7 +79,7 @@ set wr_singlescale
 op
 let offp = abs(v(op) - 0.9)
 let offn = abs(v(on) - 0.9)
-let offmax = 1000 * vecmax(offp) 
+let offmax = 1000 * offp
 if offn > offp
   let offmax = 1000 * offn
 end
@@ -150,10 +172,22 @@ alter @voln[acmag] = 0.5
 alter @voln[acphase] = 180
 ac dec 20 10 1g
 let aol_db = db(v(olon) - v(olop))
+let a0_db = -999
 meas ac a0_db find aol_db at=10
 if a0_db < 0
   echo "open-loop gain not found"
   quit 1
 end
+echo "a0_db = $&a0_db"
+quit 0
 .endc
 .end
+"""
+
+
+def main():
+    return mod.block_bench("loop2", deck, FIGURES)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

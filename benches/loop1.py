@@ -1,16 +1,25 @@
-HAWCEN loop1: differential and common-mode loop gain of the first integrator (Tian probes)
-.include $ROOT/netlist/dac_cell.spice
-.include $ROOT/netlist/integrator1.spice
-.include $ROOT/netlist/bias.spice
-.include $ROOT/netlist/comparator.spice
-.include $ROOT/netlist/quantizer.spice
+"""First integrator's differential and common-mode loop gain (Tian probes), at the corner's trim code."""
+
+import sys
+
+from benches import modulator as mod
+
+CODE_HIGH = 4
+FIGURES = ["op_offset_mv", "dm_loop_gain_db", "dm_crossover_mhz", "pm_diff_deg",
+           "cm_loop_gain_db", "cm_crossover_mhz", "pm_cmfb_deg"]
+
+
+def deck(env, code):
+    trims = " ".join(mod.trim_nets(code, "hil"))
+    sel = " ".join("hil" if k < CODE_HIGH else "0" for k in range(7))
+    selb = " ".join("0" if k < CODE_HIGH else "hil" for k in range(7))
+    return f"""* HAWCEN loop1: differential and common-mode loop gain of the first integrator (Tian probes)
+.include {env['SIGNOFF_HEADER']}
+{mod.cell_includes(env)}
 
 * supply, bench reference through 50 ohm, bias cell; VCM from the quantizer's ladder
-vdda vdda 0 {vdd}
-vrefp_src refp_src 0 1.025
-rrefp refp_src refp 50
-vrefn_src refn_src 0 0.775
-rrefn refn_src refn 50
+vdda vdda 0 {{vdd}}
+{mod.REFERENCE}
 xbias refp refn ib ib2 ibq idacp idacn vdda 0 bias
 xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xq vqp vqn refp refn 0 d0 d1 d2 d3 d4 d5 d6 vcm ibq vdda 0 quantizer
@@ -18,13 +27,7 @@ rqp vqp vcm 1meg
 rqn vqn vcm 1meg
 
 * DC servo on the output difference, about 50 Hz crossover
-gservo 0 servo op on 1m
-cservo servo 0 10
-rservo servo 0 1meg
-einp inps 0 vol='0.9+max(-0.3,min(0.3,v(servo)/2))'
-einn inns 0 vol='0.9-max(-0.3,min(0.3,v(servo)/2))'
-rsrcp inps inp 50
-rsrcn inns inn 50
+{mod.input_servo("op", "on")}
 
 * Tian probes, opamp side first
 vprp op fp dc 0 ac 0
@@ -41,11 +44,10 @@ r2n on mid 50k
 cwop op 0 50f
 cwon on 0 50f
 
-* DAC code 4 high, 3 low; TRIM at code 32, mid-range, because a deck cannot read the corner's code;
-* RST low
-vhi hi 0 {vddd}
+* DAC code {CODE_HIGH} high, {7 - CODE_HIGH} low, trim code {code}, RST low
+vhi hi 0 {{vddd}}
 rhi hi hil 50
-xdut inp inn vgp vgn op on fp fn hil hil hil hil 0 0 0 0 0 0 0 hil hil hil 0 0 0 0 0 hil 0 vcm ib idacp idacn vdda 0 integrator1
+xdut inp inn vgp vgn op on fp fn {sel} {selb} {trims} 0 vcm ib idacp idacn vdda 0 integrator1
 
 .nodeset v(servo)=0 v(op)=0.9 v(on)=0.9 v(vgp)=0.9 v(vgn)=0.9
 
@@ -122,5 +124,15 @@ let cm_fc_mhz = cm_fc/1e6
 let pm_cmfb = 180+cm_phase
 echo "cm_crossover_mhz = $&cm_fc_mhz"
 echo "pm_cmfb_deg = $&pm_cmfb"
+quit 0
 .endc
 .end
+"""
+
+
+def main():
+    return mod.block_bench("loop1", deck, FIGURES)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

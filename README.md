@@ -39,13 +39,13 @@ schematic. Limits are the specification's; "model" marks a figure of the Python 
 | tone gain error (tone_gain) | ≤ 3 % | 0.21 | 2.44 | 3.05 | 2.19 | transistors, tone bench; unmet at ss_hot, see `signoff/pending` |
 | power while converting (power) | ≤ 7.5 mW | 3.34 | 2.22 | 2.95 | 4.96 | transistors, tone bench; the logic in d_cosim draws none (not yet estimated) |
 | supply rejection at 500 kHz, worst of 10 samples (psrr) | ≥ 46 dB | 50.1 | 45.6 | 45.3 | 52.0 (9 samples) | schematic, psrr bench with the bias cell; unmet, see `signoff/pending` |
-| phase margin, first opamp, differential (pm_diff) | ≥ 55° | 104.6 | 109.8 | 106.1 | 99.6 | schematic, loop1 (`signoff sim`, after the CI run); 107.8, 111.1, 108.1 and 104.8 extracted (`signoff run signoff/integrator1.toml`) |
-| phase margin, first opamp, common mode (pm_cmfb) | ≥ 50° | 72.6 | 75.3 | 74.7 | 69.6 | schematic, loop1 (`signoff sim`, after the CI run) |
-| phase margin, second opamp (pm2_diff, pm2_cmfb) | ≥ 55°, ≥ 50° | 86.0, 71.9 | 87.8, 74.5 | 86.8, 74.4 | 84.5, 69.0 | schematic, loop2 |
+| phase margin, first opamp, differential (pm_diff) | ≥ 55° | 107.0 | 119.9 | 118.0 | 95.2 | schematic, loop1 at the corner's trim code (`signoff sim`, after the CI run); 108.9, 120.9, 119.6 and 97.4 extracted (`signoff run signoff/integrator1.toml`, reworked wiring) |
+| phase margin, first opamp, common mode (pm_cmfb) | ≥ 50° | 72.6 | 75.3 | 74.7 | 70.1 | schematic, loop1 at the corner's trim code (`signoff sim`, after the CI run) |
+| phase margin, second opamp (pm2_diff, pm2_cmfb) | ≥ 55°, ≥ 50° | 86.2, 75.1 | 88.3, 78.8 | 88.0, 76.8 | 83.5, 71.1 | schematic, loop2 with the bias cell (`signoff sim`, after the CI run) |
 | DAC reference loop margin (reference_pm) | ≥ 50° | 66.8 | 69.5 | 69.1 | 65.8 | schematic, reference |
 | bias start-up with its real loads (startup) | ≤ 50 µs | 18.6 | 20.0 | 8.1 | 4.4 | schematic, startup; RST_N held low for 20 µs |
-| comparator delay, 10 mV (comparator_delay) | ≤ 2 ns | | 1.14 | 1.13 | | schematic, comparator |
-| comparator offset sigma, 30 samples (comparator_offset) | ≤ 20 mV | 3.62 | | | | schematic, offset |
+| comparator delay, 10 mV (comparator_delay) | ≤ 2 ns | | 0.76 | 1.09 | | schematic, comparator with the bias cell (`signoff sim`, after the CI run) |
+| comparator offset sigma, 30 samples (comparator_offset) | ≤ 20 mV | 2.97 | | | | schematic, offset with the bias cell (`signoff sim`, after the CI run) |
 | jitter code against its closed form and the cited figures | ≤ 5 %, ≤ 10 % | 0.29, 0.32, 0.10 | | | | model, jitter bench |
 
 The project's own rows: the smallest vds - vdsat of the first opamp's signal path over a 0.6 V
@@ -67,6 +67,12 @@ bias currents and a 0.9 V source through 60 kΩ. The common-mode margin rose fro
 degrees to 70 to 75 degrees. Which of the two differences moves it was not traced; the likely
 one is VCM, which the ladder tap's capacitor holds still at high frequency where the 60 kΩ source
 did not. The table gives the new figures.
+
+After that, loop2, comparator and offset took the bias cell as well, and loop1 and loop2 became
+command benches that hold the corner's trim code from `netlist/trim_table.csv` in place of code
+32. The comparator now gets 6.9 µA at ss_cold and 14.1 µA at ff_hot from the bias cell and the
+quantizer's mirror, and its delay at ss_cold fell from 1.14 to 0.76 ns. The before and after
+figures are in `doc/notes/bench-bias-feeds.md`, and the table gives the new ones.
 
 The stretch rows are missed: SNDR 70 dB (model, 65.5 to 69.0 dB over the 40 samples) and supply
 rejection 55 dB (schematic).
@@ -118,7 +124,7 @@ common to all corners with one trim code per corner (`model/centering.py`). It w
 | `logic/` | DWA and output registers (SystemVerilog), and the d_cosim wrapper |
 | `model/` | NTF synthesis, jitter, loop model, characterization and centering |
 | `measure/` | SNDR, sine fit, peaks and runs, saturation margins, used by the benches |
-| `benches/` | ngspice decks and the command benches of the whole modulator |
+| `benches/` | ngspice decks, and command benches that write their decks at the corner's trim code |
 | `signoff/` | configurations, locked limits, pending list |
 | `doc/` | datasheet, design review table, design notes, model and crossing records |
 | `tests/faults/` | planted faults, each a patch applied to a copy by `signoff run` |

@@ -74,7 +74,7 @@ cells are drawn flat inside the core):
 | LVS (netgen) | match, 281 devices and 136 nets (lvs PASS) |
 | extraction | capacitance only, 13.0 pF of wiring in all (pex PASS) |
 | block size | 775 x 478 um, 0.371 mm2 |
-| pm_diff on the extracted netlist (loop1, fed from the bias cell) | 106.5, 110.2, 107.0 and 103.1 deg at tt, ss_cold, ss_hot and ff_hot; limit 55 deg |
+| pm_diff on the extracted netlist (loop1, fed from the bias cell, the corner's trim code) | 108.9, 120.9, 119.6 and 97.4 deg at tt, ss_cold, ss_hot and ff_hot; limit 55 deg |
 | planted fault | caught (faults PASS) |
 
 Wiring capacitance per net, from build/signoff/integrator1/netlists/integrator1.spice (all
