@@ -33,7 +33,7 @@ schematic. Limits are the specification's; "model" marks a figure of the Python 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
 | SNDR with every impairment, worst of 10 samples (sndr) | ≥ 64 dB | 66.0 | 65.5 | 65.7 | 66.1 | model, each sample's own thresholds, DAC units and supply coupling; medians 67.5 to 68.3 dB |
-| SNDR, -3 dBFS, whole modulator (sndr_transistors) | ≥ 66 dB | see below | | | | transistors, spectrum bench |
+| SNDR, -3 dBFS, whole modulator (sndr_transistors) | ≥ 66 dB | 51.8 | | | | transistors, spectrum bench; unmet, see `signoff/pending` and below |
 | continuous quantizer-input peak, -3 dBFS (quantizer_range) | ≤ 100 % | 81.0 | 73.5 | 72.5 | 89.8 | transistors, tone bench |
 | longest full-scale run (full_scale_run) | ≤ 4 | 0 | 0 | 0 | 1 | transistors, tone bench |
 | tone gain error (tone_gain) | ≤ 3 % | 0.21 | 2.44 | 3.05 | 2.19 | transistors, tone bench; unmet at ss_hot, see `signoff/pending` |
@@ -57,10 +57,10 @@ common mode within 4 and 10 mV, the input pair's current within 3.3 and 7.1 % an
 full-scale codes (tone_full, tt), and a 0 dBFS tone at 9 MHz peaks it at 78.8 % with no
 full-scale run (blocker, tt), where it read 140.5 % before the input filter got its second pole.
 
-The spectrum run (sndr_transistors) had not finished in that CI run when these figures were
-written: under the load of the other benches it ran at about 8 s of CPU per clock period. Its
-figure is the one row of this table that the run does not give; the model gives 66.0 to 68.4 dB
-at tt over its 10 samples.
+The spectrum run (sndr_transistors) read 51.8 dB at tt, where the design at commit 4ed4d7d read
+70.4 dB and the model gives 66.0 to 68.4 dB over its 10 samples. The loss is a raised in-band
+floor rather than one harmonic. Short runs of the same deck have not found its cause yet
+(`doc/notes/spectrum-sndr.md`), so the row is listed in `signoff/pending`.
 
 The loop1 bench took the bias cell and the ladder's VCM after that CI run, in place of ideal
 bias currents and a 0.9 V source through 60 kΩ. The common-mode margin rose from 56 to 57
@@ -143,8 +143,11 @@ benches side by side, `cpu_s` of each bench):
 | tone_full | as tone, 0 dBFS | 2358 s |
 | blocker | reset, 1 µs settling, 2 µs: 206 periods | 1684 s |
 | model, each of 40 samples | block and threshold runs, 2^16 model periods | 126 to 165 s |
-| spectrum | reset, 2 µs settling, 1024 samples: 1166 periods | not finished after 55 minutes |
+| spectrum | reset, 2 µs settling, 1024 samples: 1166 periods | not kept (the sign-off group that holds it took 6325 s) |
 
-The tone, tone_full and blocker benches now have 120 minutes each. The spectrum run sets CI's
-wall time, which we expect near 100 minutes, far over the 30 minutes that CI aims at; making the
-long transients cheaper is the next work on run time.
+The whole CI run took 108 minutes, 105 of them in `signoff run signoff/hawcen.toml`, and the
+spectrum run set that time. It now runs with ngspice's KLU solver, which took 26 % off a 77-period
+run of its deck (569 against 770 s, beside three other runs). The other whole-modulator benches
+keep the default solver for now, so that their figures stay those of the run above. The 30
+minutes that CI aims at are still far off; making the long transients cheaper remains the next
+work on run time.

@@ -64,7 +64,7 @@ The output spectrum of the spectrum run at typical: 1024 samples of the output c
 window, -3 dBFS at 312.5 kHz (bench spectrum, tt, schematic). The dashed line is the band edge.
 The tone plot comes from the tone run of the CI run at commit 8265d06 (`python3 -m
 benches.plot_tone` on its run folder); the spectrum plot still comes from the design at commit
-4ed4d7d, because that CI run's spectrum had not finished.
+4ed4d7d, because the present design reads only 51.8 dB there (see below).
 
 ![First integrator layout](plots/integrator1_layout.png)
 
@@ -83,6 +83,7 @@ Figures from the whole `signoff run signoff/hawcen.toml` of the CI run at commit
 | parameter | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
 | SNDR at -3 dBFS, model with jitter, each sample's thresholds, DAC units and supply coupling, worst of 10 | 66.0 dB | 65.5 dB | 65.7 dB | 66.1 dB | ≥ 64 dB |
+| SNDR at -3 dBFS, whole modulator on transistors (spectrum) | 51.8 dB | | | | ≥ 66 dB (unmet) |
 | front-end noise in 1 MHz, input-referred, .noise with flicker | 49.4 to 50.3 µV | 51.4 to 52.7 µV | 57.4 to 58.4 µV | 46.8 to 47.6 µV | |
 | quantizer-input peak at -3 dBFS, continuous | 81.0 % | 73.5 % | 72.5 % | 89.8 % | ≤ 100 % |
 | gain error at 250 kHz | 0.21 % | 2.44 % | 3.05 % | 2.19 % | ≤ 3 % (unmet at ss_hot) |
@@ -93,7 +94,8 @@ Figures from the whole `signoff run signoff/hawcen.toml` of the CI run at commit
 
 The power does not include the DWA logic, which runs inside d_cosim and draws no supply
 current in the simulation; the estimate from the hardened logic will be added with the flow.
-The SNDR of the whole modulator on transistors (spectrum bench) was not finished in that run.
+The SNDR of the whole modulator on transistors misses its limit by 14 dB. The model does not
+show this loss, and its cause is not found yet (doc/notes/spectrum-sndr.md).
 
 ## Known limitations
 
@@ -101,6 +103,8 @@ The SNDR of the whole modulator on transistors (spectrum bench) was not finished
   ss_cold, and further at the hot 1.62 V crossings (doc/records/crossings.md).
 - The gain error at ss_hot is 3.05 %, because R_in and R_ref do not track in their end
   resistance at the high resistor corner.
-- The first integrator's layout is a first cut: its virtual grounds carry 375 fF of wiring, and
-  the whole modulator is still simulated with the schematic.
+- The SNDR of the whole modulator on transistors is 51.8 dB at tt against 66 dB, with the
+  cause not found yet.
+- The first integrator's layout is a first cut: its virtual grounds carry 164 and 167 fF of
+  wiring, and the whole modulator is still simulated with the schematic.
 - The logic has not been through the flow.
