@@ -146,8 +146,11 @@ benches side by side, `cpu_s` of each bench):
 | spectrum | reset, 2 µs settling, 1024 samples: 1166 periods | not kept (the sign-off group that holds it took 6325 s) |
 
 The whole CI run took 108 minutes, 105 of them in `signoff run signoff/hawcen.toml`, and the
-spectrum run set that time. It now runs with ngspice's KLU solver, which took 26 % off a 77-period
-run of its deck (569 against 770 s, beside three other runs). The other whole-modulator benches
-keep the default solver for now, so that their figures stay those of the run above. The 30
-minutes that CI aims at are still far off; making the long transients cheaper remains the next
-work on run time.
+spectrum run set that time. A `.ci/run` on a clean clone of commit ec644ec (here, beside one other
+simulation for most of it) ran past 120 minutes, the CI's limit, with the spectrum run last. That
+run now uses ngspice's KLU solver, which took 26 % off a 77-period run of its deck (569 against
+770 s, beside three other runs), and a 100 ps step limit in place of 50 ps, which took about a
+quarter more off a 397-period run. The step is to be checked against 50 ps before the spectrum
+row can pass. The other whole-modulator benches keep the default solver and the 50 ps step for
+now, so that their figures stay those of the run above. The 30 minutes that CI aims at are still
+far off; making the long transients cheaper remains the next work on run time.
