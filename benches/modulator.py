@@ -146,8 +146,11 @@ def run(deck_text, name, timeout_s):
     deck.write_text(deck_text.replace("$ROOT", str(ROOT)))
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=timeout_s)
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"ngspice ran past {timeout_s:.0f} s on {deck}") from None
     check_log(log.read_text(errors="replace"), deck, result.returncode)
     return folder
 

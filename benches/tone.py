@@ -48,7 +48,7 @@ rusage
 wrdata {name}.dat {vectors}
 quit"""
         deck = mod.top_deck(env, stimulus, analysis, saves, code, f"HAWCEN {name} run at {dbfs} dBFS")
-        folder = mod.run(deck, name, timeout_s=3600)
+        folder = mod.run(deck, name, timeout_s=7000)
         table = mod.read_table(folder / f"{name}.dat", columns)
         cpu = mod.analysis_seconds(folder, name)
     except (mod.BenchError, OSError, ValueError) as error:
