@@ -102,11 +102,9 @@ rinp inp_src inp 50
 vinn_src inn_src 0 sin({mod.VCM} {-amplitude} {frequency} 0 0 0)
 rinn inn_src inn 50"""
         saves = ["v(inp)", "v(inn)", "v(sum0)", "v(sum1)", "v(sum2)"]
-        # KLU took 26 % off a 77-period run of this deck against the default sparse solver, and
-        # a 100 ps step limit about a quarter more against 50 ps on a 397-period run; the step
+        # a 100 ps step limit took about a quarter off a 397-period run against 50 ps (on KLU); the step
         # is to be checked against 50 ps before the row can pass
-        analysis = f"""option klu
-tran 50p {stop + mod.PERIOD} 0 100p
+        analysis = f"""tran 50p {stop + mod.PERIOD} 0 100p
 rusage
 wrdata spectrum.dat {' '.join(saves)}
 quit"""

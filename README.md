@@ -147,10 +147,11 @@ benches side by side, `cpu_s` of each bench):
 
 The whole CI run took 108 minutes, 105 of them in `signoff run signoff/hawcen.toml`, and the
 spectrum run set that time. A `.ci/run` on a clean clone of commit ec644ec (here, beside one other
-simulation for most of it) ran past 120 minutes, the CI's limit, with the spectrum run last. That
-run now uses ngspice's KLU solver, which took 26 % off a 77-period run of its deck (569 against
-770 s, beside three other runs), and a 100 ps step limit in place of 50 ps, which took about a
-quarter more off a 397-period run. The step is to be checked against 50 ps before the spectrum
-row can pass. The other whole-modulator benches keep the default solver and the 50 ps step for
-now, so that their figures stay those of the run above. The 30 minutes that CI aims at are still
+simulation for most of it) ran past 120 minutes, the CI's limit, with the spectrum run last. In
+that run the spectrum used ngspice's KLU solver, which had taken 26 % off a 77-period run of its
+deck, but the whole run was not faster than the default solver had been in the CI run at
+8265d06, so the spectrum run is back on the default solver. It now limits its step to 100 ps in
+place of 50 ps, which took about a quarter off a 397-period run (both on KLU). The step is to be checked against 50 ps before the spectrum
+row can pass. The other whole-modulator benches keep the 50 ps step for now, so that their
+figures stay those of the run above. The 30 minutes that CI aims at are still
 far off; making the long transients cheaper remains the next work on run time.
