@@ -186,7 +186,7 @@ def report(name, deck_text, code, figures, timeout_s):
     try:
         run(deck_text, name, timeout_s)
         text = log.read_text(errors="replace")
-    except (BenchError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+    except (BenchError, OSError, ValueError) as error:
         text = log.read_text(errors="replace") if log.exists() else ""
         reasons = [line for line in text.splitlines() if line.startswith("op_offset_mv")
                    or line.startswith("no ") or "no figures" in line or "no margins" in line]
@@ -214,7 +214,6 @@ def block_bench(name, deck, figures, timeout_s=600):
 
 def analysis_seconds(folder, name):
     """ngspice's own count of the analysis time, which `rusage` prints after the run."""
-    import re
     text = (Path(folder) / f"{name}.log").read_text(errors="replace")
     found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
     if not found:
