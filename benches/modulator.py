@@ -15,6 +15,11 @@ PERIOD = 1.0 / 64e6
 FULL_SCALE_DIFF = 0.5            # input full scale, differential peak
 VCM = 0.9
 RESET_NS = 200.0
+# Whole-modulator transients: KLU, and a step that the truncation-error control sets up to
+# 1 ns. Over the first 1.5 us after reset this gave the same codes as a 50 ps limit on the
+# default solver, in a third of the time (doc/notes/transient-step.md).
+TRANSIENT_OPTIONS = "option klu"
+MAX_STEP = "1n"
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue

@@ -102,9 +102,8 @@ rinp inp_src inp 50
 vinn_src inn_src 0 sin({mod.VCM} {-amplitude} {frequency} 0 0 0)
 rinn inn_src inn 50"""
         saves = ["v(inp)", "v(inn)", "v(sum0)", "v(sum1)", "v(sum2)"]
-        # a 100 ps step limit took about a quarter off a 397-period run against 50 ps (on KLU); the step
-        # is to be checked against 50 ps before the row can pass
-        analysis = f"""tran 50p {stop + mod.PERIOD} 0 100p
+        analysis = f"""{mod.TRANSIENT_OPTIONS}
+tran {mod.MAX_STEP} {stop + mod.PERIOD} 0 {mod.MAX_STEP}
 rusage
 wrdata spectrum.dat {' '.join(saves)}
 quit"""

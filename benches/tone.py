@@ -43,7 +43,8 @@ rinn inn_src inn 50"""
         columns = ["inp", "inn", "vqp", "vqn", "sum0", "sum1", "sum2", "refp", "refn",
                    "ivdda", "ivddd", "irefp", "irefn"]
         vectors = " ".join(s for s in saves)
-        analysis = f"""tran 50p {stop + mod.PERIOD} 0 50p
+        analysis = f"""{mod.TRANSIENT_OPTIONS}
+tran {mod.MAX_STEP} {stop + mod.PERIOD} 0 {mod.MAX_STEP}
 rusage
 wrdata {name}.dat {vectors}
 quit"""
@@ -67,7 +68,7 @@ quit"""
     vin = table["inp"] - table["inn"]
     amp_in, _, _ = sine.fit(t[window], vin[window], frequency)
     output = (2.0 * codes - 7.0) / 7.0
-    amp_out, _, _ = sine.fit(times, output, frequency)
+    amp_out, _, _ = sine.fit(times, output, frequency, window=True)
     design = mod.centering_parameters()
     expected = amp_in * float(design["design_transfer_250k"]) / float(design["design_full_scale"])
     gain_error = 100.0 * abs(amp_out - expected) / expected

@@ -22,7 +22,7 @@ COARSE_STEP = 3e-3                # V differential per period
 # A comparator's threshold depends on its recent decisions by up to about 0.5 mV at
 # ss_cold, so each window reaches 1.5 mV past the coarse ramp's uncertainty.
 FINE_HALF_WINDOW = 3e-3
-FINE_STEP = 0.2e-3
+FINE_STEP = 0.5e-3                # a quarter of a millivolt of reading error against offsets of about 3 mV sigma
 FINE_JUMP = 4                     # periods between windows
 FINE_APPROACH = 10e-3             # V below the first window at the start
 RAMP_LEAD = 3                     # periods before the ramp starts, for the latches to settle

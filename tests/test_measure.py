@@ -68,6 +68,46 @@ def test_sine_fit_sign():
     assert abs(abs(phase) - np.pi) < 1e-6
 
 
+def test_windowed_sine_fit_known_answer():
+    t = np.linspace(0, 4e-6, 257)[:-1]
+    y = 0.3 * np.sin(2 * np.pi * 250e3 * t + 0.5) - 0.02
+    amplitude, phase, offset = sine.fit(t, y, 250e3, window=True)
+    assert amplitude == pytest.approx(0.3, rel=1e-6)
+    assert phase == pytest.approx(0.5, abs=1e-6)
+    assert offset == pytest.approx(-0.02, abs=1e-9)
+
+
+def second_order_codes(u):
+    """A plain second-order loop with a 3-bit quantizer, outputs in -1..1."""
+    x1 = x2 = 0.0
+    out = np.empty(len(u))
+    for k, v in enumerate(u):
+        out[k] = (2 * np.clip(np.round(3.5 * x2 + 3.5), 0, 7) - 7) / 7
+        x1 += v - out[k]
+        x2 += x1 - 2 * out[k]
+    return out
+
+
+def test_windowed_sine_fit_keeps_shaped_noise_out():
+    # one period of 256 output samples of a second-order 3-bit loop, after 144 samples of settling
+    n = np.arange(400)
+    amplitude = 0.5 * 10 ** (-3 / 20)
+    errors = {False: [], True: []}
+    for phase in np.linspace(0, 2 * np.pi, 8, endpoint=False):
+        y = second_order_codes(amplitude * np.sin(2 * np.pi * n / 256 + phase))[144:]
+        for window in (False, True):
+            fitted, _, _ = sine.fit(n[144:], y, 1 / 256, window=window)
+            errors[window].append(fitted / amplitude - 1)
+    assert np.max(np.abs(errors[True])) < 3e-3
+    # the flat fit lets the shaped noise in
+    assert np.max(np.abs(errors[False])) > 4e-3
+
+
+def test_windowed_sine_fit_refuses_times_out_of_order():
+    with pytest.raises(MeasurementError):
+        sine.fit([0, 2, 1, 3], [0, 1, 0, -1], 0.25, window=True)
+
+
 def test_sine_fit_refuses_mismatched_record():
     with pytest.raises(MeasurementError):
         sine.fit([0, 1, 2, 3], [0, 1, 2], 1.0)

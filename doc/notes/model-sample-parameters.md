@@ -20,7 +20,7 @@ The supply carries 10 mV (amplitude) of ripple at 500 kHz. The jitter and noise 
 
 ## Threshold ramp
 
-A single ramp at 0.1 mV a period over the whole range needs about 4300 periods, and the quantizer costs about 0.17 s of CPU a period, so one sample would take 12 minutes of CPU for its thresholds alone. We run a coarse ramp at 3 mV a period, then a second ramp that starts 10 mV below the first coarse crossing, moves quickly between the crossings and walks a 6 mV window around each at 0.2 mV a period. Both passes take 388 periods.
+A single ramp at 0.1 mV a period over the whole range needs about 4300 periods, and the quantizer costs about 0.17 s of CPU a period, so one sample would take 12 minutes of CPU for its thresholds alone. We run a coarse ramp at 3 mV a period, then a second ramp that starts 10 mV below the first coarse crossing, moves quickly between the crossings and walks a 6 mV window around each at 0.5 mV a period (0.2 mV until the run time of CI was cut: sample 1 at tt then read its seven thresholds within 0.25 mV of what the 0.2 mV ramp had read in a whole run of commit ec644ec on this machine, and its SNDR as 68.75 against 68.49 dB, `signoff sim signoff/hawcen.toml model --corner tt --samples 2`). Both passes take 256 periods.
 
 At ss_cold a comparator near its threshold decides both ways for a few periods (low, high, low, high over 0.4 to 0.6 mV of the ramp), and its threshold moves by about 0.5 mV with its recent decisions. The first reader demanded a single change and failed nine of ten samples at ss_cold. Read as below, three of those ten still failed, because the windows were 4 mV wide and the fine ramp began inside the first one, so a comparator crossed outside its window. The windows are now 6 mV wide with a run of low decisions ahead of the first, and the threshold is read as the start of the region where the output changes plus one step for each low sample in it, less half a step. For a clean change that is the midpoint of the two edges around it. The bench fails when a crossing falls outside its window or an output changes over more than 1 mV past one step.
 
