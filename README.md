@@ -57,10 +57,12 @@ common mode within 4 and 10 mV, the input pair's current within 3.3 and 7.1 % an
 full-scale codes (tone_full, tt), and a 0 dBFS tone at 9 MHz peaks it at 78.8 % with no
 full-scale run (blocker, tt), where it read 140.5 % before the input filter got its second pole.
 
-The spectrum run (sndr_transistors) read 51.8 dB at tt, where the design at commit 4ed4d7d read
-70.4 dB and the model gives 66.0 to 68.4 dB over its 10 samples. The loss is a raised in-band
-floor rather than one harmonic. Short runs of the same deck have not found its cause yet
-(`doc/notes/spectrum-sndr.md`), so the row is listed in `signoff/pending`.
+The spectrum run (sndr_transistors) reads 51.8 dB at tt, where the design at commit 4ed4d7d read
+70.4 dB and the model gives 66.0 to 68.4 dB over its 10 samples. The figure is set by a second
+harmonic at -52 dBc, which comes with the top level's estimated wire loads: without them the same
+run reads 65.9 dB with the second harmonic at -79 dBc, while swapping back the comparator, the
+first integrator, the bias cell or the centering one at a time leaves 52.1 to 53.1 dB
+(`doc/notes/spectrum-sndr.md`). The row is listed in `signoff/pending`.
 
 The loop1 bench took the bias cell and the ladder's VCM after that CI run, in place of ideal
 bias currents and a 0.9 V source through 60 kΩ. The common-mode margin rose from 56 to 57
@@ -131,27 +133,24 @@ common to all corners with one trim code per corner (`model/centering.py`). It w
 
 ## Run time
 
-A whole-modulator transient costs about 3.2 s of CPU per clock period on this design with little
-else running (a 500 ns run from reset, ngspice's own analysis time), no more than the design
-before the third review measured the same way beside it (3.6 s). Under the load of a whole CI
-run the same benches took more than twice as long. In the CI run at commit 8265d06 (8 cores,
-benches side by side, `cpu_s` of each bench):
+The whole-modulator transients (tone, tone_full, blocker, spectrum) run on ngspice's KLU solver
+with a 1 ns step limit; the truncation-error control still takes short steps at the clock and DAC
+edges. Against a 50 ps limit on the default solver this took about two thirds off the CPU time,
+gave the same 82 output codes over 1.5 us after reset, and reproduced the tone figures and the
+spectrum figure of the CI run at commit 8265d06 (`doc/notes/transient-step.md`). The model
+bench's threshold ramp walks its fine windows at 0.5 mV a period.
+
+CPU of each run (`cpu_s`), `signoff sim` at commit faf7fa5 in scratch clones, eight or nine runs
+side by side on this 8-core machine:
 
 | bench | record | CPU |
 |---|---|---|
-| tone, each corner | reset, 1 µs settling, one 250 kHz period: 334 periods | 2399 to 2542 s |
-| tone_full | as tone, 0 dBFS | 2358 s |
-| blocker | reset, 1 µs settling, 2 µs: 206 periods | 1684 s |
-| model, each of 40 samples | block and threshold runs, 2^16 model periods | 126 to 165 s |
-| spectrum | reset, 2 µs settling, 1024 samples: 1166 periods | not kept (the sign-off group that holds it took 6325 s) |
+| tone, each corner | reset, 1 µs settling, one 250 kHz period: 334 periods | 1070 to 1210 s |
+| tone_full | as tone, 0 dBFS | 1121 s |
+| blocker | reset, 1 µs settling, 2 µs: 206 periods | 732 s |
+| spectrum | reset, 2 µs settling, 1024 samples: 1166 periods | 3585 s |
+| model, each sample | block and threshold runs, 2^16 model periods | 150 to 170 s (two tt samples) |
 
-The whole CI run took 108 minutes, 105 of them in `signoff run signoff/hawcen.toml`, and the
-spectrum run set that time. A `.ci/run` on a clean clone of commit ec644ec (here, beside one other
-simulation for most of it) ran past 120 minutes, the CI's limit, with the spectrum run last. In
-that run the spectrum used ngspice's KLU solver, which had taken 26 % off a 77-period run of its
-deck, but the whole run was not faster than the default solver had been in the CI run at
-8265d06, so the spectrum run is back on the default solver. It now limits its step to 100 ps in
-place of 50 ps, which took about a quarter off a 397-period run (both on KLU). The step is to be checked against 50 ps before the spectrum
-row can pass. The other whole-modulator benches keep the 50 ps step for now, so that their
-figures stay those of the run above. The 30 minutes that CI aims at are still
-far off; making the long transients cheaper remains the next work on run time.
+Before the change the CI run at commit 8265d06 took 108 minutes, and that of commit 372109a did not
+finish within the CI's 120. signoff starts the benches in the order of the locked rows, so the
+model bench's 40 samples come first and the spectrum run, the longest, starts after them.

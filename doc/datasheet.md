@@ -63,8 +63,11 @@ one period of a -3 dBFS, 250 kHz tone, from reset (bench tone, tt, schematic).
 The output spectrum of the spectrum run at typical: 1024 samples of the output code, Hann
 window, -3 dBFS at 312.5 kHz (bench spectrum, tt, schematic). The dashed line is the band edge.
 The tone plot comes from the tone run of the CI run at commit 8265d06 (`python3 -m
-benches.plot_tone` on its run folder); the spectrum plot still comes from the design at commit
-4ed4d7d, because the present design reads only 51.8 dB there (see below).
+benches.plot_tone` on its run folder). The spectrum plot comes from a spectrum run of the
+present design with KLU and a 1 ns step limit (`signoff sim signoff/hawcen.toml spectrum
+--corner tt` at commit faf7fa5, then `python3 -m benches.plot_tone spectrum` on its run
+folder). It reads 51.8 dB, and the second harmonic at 625 kHz, -52 dBc, is what sets that
+figure (see below).
 
 ![First integrator layout](plots/integrator1_layout.png)
 
@@ -94,8 +97,9 @@ Figures from the whole `signoff run signoff/hawcen.toml` of the CI run at commit
 
 The power does not include the DWA logic, which runs inside d_cosim and draws no supply
 current in the simulation; the estimate from the hardened logic will be added with the flow.
-The SNDR of the whole modulator on transistors misses its limit by 14 dB. The model does not
-show this loss, and its cause is not found yet (doc/notes/spectrum-sndr.md).
+The SNDR of the whole modulator on transistors misses its limit by 14 dB, through a second
+harmonic at -52 dBc that the model, with no wire loads and no direction-dependent DAC error,
+does not show (doc/notes/spectrum-sndr.md).
 
 ## Known limitations
 
@@ -103,8 +107,9 @@ show this loss, and its cause is not found yet (doc/notes/spectrum-sndr.md).
   ss_cold, and further at the hot 1.62 V crossings (doc/records/crossings.md).
 - The gain error at ss_hot is 3.05 %, because R_in and R_ref do not track in their end
   resistance at the high resistor corner.
-- The SNDR of the whole modulator on transistors is 51.8 dB at tt against 66 dB, with the
-  cause not found yet.
+- The SNDR of the whole modulator on transistors is 51.8 dB at tt against 66 dB. A second
+  harmonic at -52 dBc sets it; it comes with the estimated wire loads of the top level, and the
+  DAC select drive is the next step (doc/notes/spectrum-sndr.md).
 - The first integrator's layout is a first cut: its virtual grounds carry 164 and 167 fF of
   wiring, and the whole modulator is still simulated with the schematic.
 - The logic has not been through the flow.

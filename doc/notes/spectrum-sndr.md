@@ -1,4 +1,4 @@
-# Spectrum: in-band floor of the whole modulator
+# Spectrum: second harmonic of the whole modulator
 
 ## What failed
 The spectrum bench read 51.8 dB at tt in the whole signoff run at commit 8265d06 (sndr_transistors, limit 66 dB). The design at commit 4ed4d7d read 72.6 dB from the transient and 70.4 dB with the front end's noise, and the model gives 66.0 to 68.4 dB at tt over its 10 samples. The front end's noise estimate is unchanged (49.6 uV in 1 MHz, the bench's .noise run at tt repeated by hand), so the transient itself lost about 20 dB.
@@ -15,5 +15,23 @@ Short runs of the bench's own deck (reset, 6.2 us, 351 output samples from 0.7 u
 
 Four more short runs swapped one change back each (the opamp's output stage and generators, the one-pole input filter, the top-level wire loads with the DAC cascode generators, the bypass). We judged them by a sine fit and a 1 MHz FIR on the residual, but the same estimator gives 40.9 dB for an ideal second-order 3-bit code stream that the bench's measure puts at 60.7 dB. Over 351 samples the filter lets too much of the shaped noise through, so those four runs decide nothing, and an in-band figure needs the bench's full 1024 samples.
 
+## Full runs with KLU and a 1 ns step
+
+Once the whole-modulator transients ran with KLU and a 1 ns step limit (doc/notes/transient-step.md), a full spectrum run took an hour of CPU, and a round of them ran side by side (`signoff sim signoff/hawcen.toml spectrum --corner tt` in scratch clones of commit faf7fa5, one netlist changed in each; the spectrum read from each record by a scratch script, Hann window, signal bins 4 to 6, second harmonic 9 to 11, third 14 to 16):
+
+| run | SNDR, bench (dB) | second harmonic (dBc) | third (dBc) |
+|---|---|---|---|
+| present design | 51.8 | -52.0 | -65.4 |
+| R_ref as eight units of R_in, OBG 1.85 (the trial in the pending list) | 52.2 | -52.3 | -71.1 |
+| comparator of commit 4ed4d7d | 52.4 | -52.7 | -65.4 |
+| integrator1 of commit 4ed4d7d | 53.1 | -53.2 | -69.4 |
+| bias cell of commit 4ed4d7d | 52.6 | -52.8 | -68.8 |
+| centering and trim table of commit 4ed4d7d | 52.1 | -52.2 | -73.8 |
+| top level without its 20 estimated wire loads | 65.9 | -79.2 | -66.4 |
+
+So the earlier reading of a raised floor was wrong: the figure is set by a second harmonic at -52 dBc, and it comes with the estimated wire loads of the top level (20 fF on each virtual ground and each of the 14 select lines, 40 fF on y1 and 60 fF on y2). The present design at 50 ps on the default solver read 51.77 dB in the CI run at commit 8265d06, and 51.78 dB here, so the step limit does not move it.
+
+An even harmonic in a differential loop needs something that tells the two directions apart. The likely one is the retiming flip-flop: it makes QB with one inverter and Q with two, so on every DAC transition one output leads. All four switches of a DAC cell are PMOS, so when SEL rises both gates are low for a moment (both switches on), and when it falls both are high (both off, and the cascode's drain swings away and then dumps its charge into a virtual ground). The charge error of a transition then depends on its direction, and the number of transitions a period depends on the signal. The 20 fF loads slow the edges and widen that window. This mechanism is not shown yet: a run with a flip-flop whose Q and QB come from two matched paths is the next check. With the loads removed the bench reads 65.9 dB, still short of 66 dB, and the third harmonic (-66 dBc) is then the largest term; it moves with the other swaps (-65.4 to -73.8 dBc), so it is open too.
+
 ## Where it stands
-The cause is not found, and the row is listed in signoff/pending with its figure. The model at tt, fitted from this design's block runs, keeps 69.6 to 70.7 dB and a quantizer peak of 84 to 91 % with no impairment while its loop delay is moved from 1 ns below to 1.5 ns above the measured 9.31 ns (a scratch run of model.sndr_bench's sndr and quantizer_peak), so a small error in the fitted delay does not explain the loss either. The next runs are the full spectrum bench at an out-of-band gain of 1.85 and a comparison of the transistor loop's response with the model's fit (the agreement bench that the specification asks for).
+The row stays in signoff/pending with its figure. The second harmonic comes with the top level's estimated wire loads; the next step is the select drive (the check above, then a flip-flop with matched outputs or a driver whose crossing keeps one switch on), and after it the third harmonic. The model at tt, fitted from this design's block runs, keeps 69.6 to 70.7 dB and a quantizer peak of 84 to 91 % with no impairment while its loop delay is moved from 1 ns below to 1.5 ns above the measured 9.31 ns (a scratch run of model.sndr_bench's sndr and quantizer_peak); the model has no wire loads and no direction-dependent DAC error, which is why it did not show the loss.
