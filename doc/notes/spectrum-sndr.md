@@ -28,10 +28,11 @@ Once the whole-modulator transients ran with KLU and a 1 ns step limit (doc/note
 | bias cell of commit 4ed4d7d | 52.6 | -52.8 | -68.8 |
 | centering and trim table of commit 4ed4d7d | 52.1 | -52.2 | -73.8 |
 | top level without its 20 estimated wire loads | 65.9 | -79.2 | -66.4 |
+| flip-flop with matched Q and QB paths, wire loads kept | 65.6 | -73.2 | -66.6 |
 
 So the earlier reading of a raised floor was wrong: the figure is set by a second harmonic at -52 dBc, and it comes with the estimated wire loads of the top level (20 fF on each virtual ground and each of the 14 select lines, 40 fF on y1 and 60 fF on y2). The present design at 50 ps on the default solver read 51.77 dB in the CI run at commit 8265d06, and 51.78 dB here, so the step limit does not move it.
 
-An even harmonic in a differential loop needs something that tells the two directions apart. The likely one is the retiming flip-flop: it makes QB with one inverter and Q with two, so on every DAC transition one output leads. All four switches of a DAC cell are PMOS, so when SEL rises both gates are low for a moment (both switches on), and when it falls both are high (both off, and the cascode's drain swings away and then dumps its charge into a virtual ground). The charge error of a transition then depends on its direction, and the number of transitions a period depends on the signal. The 20 fF loads slow the edges and widen that window. This mechanism is not shown yet: a run with a flip-flop whose Q and QB come from two matched paths is the next check. With the loads removed the bench reads 65.9 dB, still short of 66 dB, and the third harmonic (-66 dBc) is then the largest term; it moves with the other swaps (-65.4 to -73.8 dBc), so it is open too.
+An even harmonic in a differential loop needs something that tells the two directions apart. The likely one is the retiming flip-flop: it makes QB with one inverter and Q with two, so on every DAC transition one output leads. All four switches of a DAC cell are PMOS, so when SEL rises both gates are low for a moment (both switches on), and when it falls both are high (both off, and the cascode's drain swings away and then dumps its charge into a virtual ground). The charge error of a transition then depends on its direction, and the number of transitions a period depends on the signal. The 20 fF loads slow the edges and widen that window. A run with a flip-flop whose Q and QB come from two matched paths (D and its complement each through their own master and slave, one inverter at each output), with every wire load kept, read 65.6 dB from the transient (65.0 dB with the front end's noise) and the second harmonic at -73 dBc (same kind of run, scratch clone of commit faf7fa5). That flip-flop is not in the design yet: it moves the loop delay by about one inverter, so the centering has to be fitted again. With the loads removed the bench reads 65.9 dB, still short of 66 dB, and the third harmonic (-66 dBc) is then the largest term; it moves with the other swaps (-65.4 to -73.8 dBc), so it is open too.
 
 ## Where it stands
-The row stays in signoff/pending with its figure. The second harmonic comes with the top level's estimated wire loads; the next step is the select drive (the check above, then a flip-flop with matched outputs or a driver whose crossing keeps one switch on), and after it the third harmonic. The model at tt, fitted from this design's block runs, keeps 69.6 to 70.7 dB and a quantizer peak of 84 to 91 % with no impairment while its loop delay is moved from 1 ns below to 1.5 ns above the measured 9.31 ns (a scratch run of model.sndr_bench's sndr and quantizer_peak); the model has no wire loads and no direction-dependent DAC error, which is why it did not show the loss.
+The row stays in signoff/pending with its figure. The second harmonic comes with the top level's estimated wire loads; the next step is the flip-flop with matched outputs (or a driver whose crossing keeps one switch on) with the centering fitted again, and after it the third harmonic and the lowest bins. The model at tt, fitted from this design's block runs, keeps 69.6 to 70.7 dB and a quantizer peak of 84 to 91 % with no impairment while its loop delay is moved from 1 ns below to 1.5 ns above the measured 9.31 ns (a scratch run of model.sndr_bench's sndr and quantizer_peak); the model has no wire loads and no direction-dependent DAC error, which is why it did not show the loss.
