@@ -156,5 +156,11 @@ side by side on this 8-core machine:
 | model, each sample | block and threshold runs, 2^16 model periods | 150 to 170 s (two tt samples) |
 
 Before the change the CI run at commit 8265d06 took 108 minutes, and that of commit 372109a did not
-finish within the CI's 120. signoff starts the benches in the order of the locked rows, so the
-model bench's 40 samples come first and the spectrum run, the longest, starts after them.
+finish within the CI's 120. A `.ci/run` on a clean clone of commit dfb4e28, with an empty HOME,
+took 85 minutes here and ended with exit code 0 (SIGNOFF OPEN for hawcen with every miss listed,
+SIGNOFF PASS for integrator1); one to five simulations of mine ran beside it for most of that
+time. signoff starts the benches in the order of the locked rows: the model bench's 40 samples
+(180 to 246 s of CPU each) filled the machine from minute 2 to 22, and the spectrum run (3684 s)
+then set the end at minute 83, while the tone runs (1186 to 1317 s) had ended at minute 43. The
+30 minutes that CI aims at need a shorter spectrum record or a cheaper one, and a cheaper model
+bench.
