@@ -110,7 +110,7 @@ does not show (doc/notes/spectrum-sndr.md).
 - The SNDR of the whole modulator on transistors is 51.8 dB at tt against 66 dB. A second
   harmonic at -52 dBc sets it; it comes with the estimated wire loads of the top level, and the
   retiming flip-flop, whose Q lags QB, is the next step: a trial with matched outputs read
-  65.6 dB (doc/notes/spectrum-sndr.md).
+  65.6 dB but moved the gain by up to 7.5 % (doc/notes/spectrum-sndr.md).
 - The first integrator's layout is a first cut: its virtual grounds carry 164 and 167 fF of
   wiring, and the whole modulator is still simulated with the schematic.
 - The logic has not been through the flow.
