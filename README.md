@@ -65,8 +65,10 @@ first integrator, the bias cell or the centering one at a time leaves 52.1 to 53
 likely path: the retiming flip-flop makes QB with one inverter and Q with two, so on one
 direction of transition both switches of a DAC cell are off for a moment, and the loads widen
 it. A trial flip-flop with matched Q and QB paths reads 65.6 dB with the loads kept, and the second harmonic at -73 dBc,
-but it moves the tone gain to 4.9 to 7.5 % at three corners (`doc/notes/spectrum-sndr.md`); a
-select driver whose outputs cross low comes next. The row is listed in `signoff/pending`.
+but once the centering is fitted again it reads 63.1 dB and moves the tone gain to 4.9 to 7.5 %
+at three corners. The same flip-flop ending in cross-coupled NOR gates, so that both select
+lines are low through each transition, keeps the tone gain at 0.8 to 3.6 %; its spectrum is the
+next run to read (`doc/notes/spectrum-sndr.md`). The row is listed in `signoff/pending`.
 
 The loop1 bench took the bias cell and the ladder's VCM after that CI run, in place of ideal
 bias currents and a 0.9 V source through 60 kΩ. The common-mode margin rose from 56 to 57

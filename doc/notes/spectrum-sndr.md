@@ -29,10 +29,13 @@ Once the whole-modulator transients ran with KLU and a 1 ns step limit (doc/note
 | centering and trim table of commit 4ed4d7d | 52.1 | -52.2 | -73.8 |
 | top level without its 20 estimated wire loads | 65.9 | -79.2 | -66.4 |
 | flip-flop with matched Q and QB paths, wire loads kept | 65.6 | -73.2 | -66.6 |
+| the same, centering fitted again (see below) | 63.1 | -69.2 | -66.8 |
 
 So the earlier reading of a raised floor was wrong: the figure is set by a second harmonic at -52 dBc, and it comes with the estimated wire loads of the top level (20 fF on each virtual ground and each of the 14 select lines, 40 fF on y1 and 60 fF on y2). The present design at 50 ps on the default solver read 51.77 dB in the CI run at commit 8265d06, and 51.78 dB here, so the step limit does not move it.
 
-An even harmonic in a differential loop needs something that tells the two directions apart. The likely one is the retiming flip-flop: it makes QB with one inverter and Q with two, so on every DAC transition one output leads. All four switches of a DAC cell are PMOS, so when SEL rises both gates are low for a moment (both switches on), and when it falls both are high (both off, and the cascode's drain swings away and then dumps its charge into a virtual ground). The charge error of a transition then depends on its direction, and the number of transitions a period depends on the signal. The 20 fF loads slow the edges and widen that window. A run with a flip-flop whose Q and QB come from two matched paths (D and its complement each through their own master and slave, one inverter at each output), with every wire load kept, read 65.6 dB from the transient (65.0 dB with the front end's noise) and the second harmonic at -73 dBc (same kind of run, scratch clone of commit faf7fa5). That flip-flop is not in the design. It moves the loop delay at tt from 9.31 to 9.19 ns, and with the centering fitted again (R_eld 322175 against 324268 ohm, the trim codes unchanged; `make centering-install` in the scratch clone) the tone runs read a gain error of 4.86, 6.74, 7.54 and 1.96 % at tt, ss_cold, ss_hot and ff_hot (`signoff sim signoff/hawcen.toml tone` there), against 0.24 to 3.09 % with the present flip-flop: the output amplitude at tt fell from 0.520 to 0.496 of full scale for the same input. Why the DAC's gain moves that much with the edges was not traced. With Q and QB crossing at mid-rail, both PMOS switches of a cell are off around every transition in both directions, so the direction no longer matters, but the cascode drains still swing at each one. A driver whose Q and QB cross low, so that both switches conduct through every transition, is the design to try next, with the tone gain judged beside the spectrum. With the loads removed the bench reads 65.9 dB, still short of 66 dB, and the third harmonic (-66 dBc) is then the largest term; it moves with the other swaps (-65.4 to -73.8 dBc), so it is open too.
+An even harmonic in a differential loop needs something that tells the two directions apart. The likely one is the retiming flip-flop: it makes QB with one inverter and Q with two, so on every DAC transition one output leads. All four switches of a DAC cell are PMOS, so when SEL rises both gates are low for a moment (both switches on), and when it falls both are high (both off, and the cascode's drain swings away and then dumps its charge into a virtual ground). The charge error of a transition then depends on its direction, and the number of transitions a period depends on the signal. The 20 fF loads slow the edges and widen that window. A run with a flip-flop whose Q and QB come from two matched paths (D and its complement each through their own master and slave, one inverter at each output), with every wire load kept, read 65.6 dB from the transient (65.0 dB with the front end's noise) and the second harmonic at -73 dBc (same kind of run, scratch clone of commit faf7fa5). That flip-flop is not in the design. It moves the loop delay at tt from 9.31 to 9.19 ns, and with the centering fitted again (R_eld 322175 against 324268 ohm, the trim codes unchanged; `make centering-install` in the scratch clone) the tone runs read a gain error of 4.86, 6.74, 7.54 and 1.96 % at tt, ss_cold, ss_hot and ff_hot (`signoff sim signoff/hawcen.toml tone` there), against 0.24 to 3.09 % with the present flip-flop: the output amplitude at tt fell from 0.520 to 0.496 of full scale for the same input. Why the DAC's gain moves that much with the edges was not traced. With Q and QB crossing at mid-rail, both PMOS switches of a cell are off around every transition in both directions, so the direction no longer matters, but the cascode drains still swing at each one. Its spectrum run after the new centering read 63.1 dB from the transient (62.8 dB with the front end's noise) and the second harmonic at -69 dBc, less than the 65.6 dB before the centering was fitted again.
+
+A second trial keeps the two matched paths and ends them in cross-coupled NOR gates, so that each select line rises only after the other has fallen and both PMOS switches conduct through every transition, either way. The centering fitted to it chose OBG 1.85, with trim codes 28, 8, 4 and 59 and a loop delay of 9.40 ns at tt. Its tone runs read 0.82, 3.58, 3.11 and 2.20 % gain error at tt, ss_cold, ss_hot and ff_hot, close to the present 0.24, 2.43, 3.09 and 2.19 %, with quantizer peaks of 67 to 81 %. Its spectrum run had not finished when this note was written. That flip-flop, judged on the spectrum and on the tone gain together, is the next step. With the loads removed the bench reads 65.9 dB, still short of 66 dB, and the third harmonic (-66 dBc) is then the largest term; it moves with the other swaps (-65.4 to -73.8 dBc), so it is open too.
 
 ## Where it stands
-The row stays in signoff/pending with its figure. The second harmonic comes with the top level's estimated wire loads; the flip-flop with matched outputs removes it but moves the DAC's gain by 2 to 5 %, so the next step is a select driver whose outputs cross low, judged on the spectrum and the tone gain together, and after it the third harmonic and the lowest bins. The model at tt, fitted from this design's block runs, keeps 69.6 to 70.7 dB and a quantizer peak of 84 to 91 % with no impairment while its loop delay is moved from 1 ns below to 1.5 ns above the measured 9.31 ns (a scratch run of model.sndr_bench's sndr and quantizer_peak); the model has no wire loads and no direction-dependent DAC error, which is why it did not show the loss.
+The row stays in signoff/pending with its figure. The second harmonic comes with the top level's estimated wire loads; the flip-flop with matched outputs removes most of it but moves the DAC's gain by 2 to 5 %. The same flip-flop ending in cross-coupled NOR gates keeps the gain close to the present design's, and its spectrum is the next run to read; after it come the third harmonic and the lowest bins. The model at tt, fitted from this design's block runs, keeps 69.6 to 70.7 dB and a quantizer peak of 84 to 91 % with no impairment while its loop delay is moved from 1 ns below to 1.5 ns above the measured 9.31 ns (a scratch run of model.sndr_bench's sndr and quantizer_peak); the model has no wire loads and no direction-dependent DAC error, which is why it did not show the loss.
