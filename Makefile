@@ -29,7 +29,8 @@ $(BUILD)/logic/hawcen_logic.so: logic/hawcen_logic.sv logic/hawcen_logic_cosim.s
 # drawn core: the first integrator, its cells from Magic, and its picture
 layout: $(BUILD)/gds/integrator1.gds doc/plots/integrator1_layout.png
 
-$(BUILD)/gds/integrator1.gds: layout/integrator1.py netlist/integrator1.spice netlist/dac_cell.spice
+$(BUILD)/gds/integrator1.gds: layout/integrator1.py netlist/integrator1.spice netlist/dac_cell.spice \
+		netlist/reference_resistor.spice netlist/resonator_resistor.spice netlist/centering.spice
 	$(LAYOUT_PYTHON) layout/integrator1.py --out $@
 
 doc/plots/integrator1_layout.png: $(BUILD)/gds/integrator1.gds layout/plot_integrator1.py
@@ -38,7 +39,8 @@ doc/plots/integrator1_layout.png: $(BUILD)/gds/integrator1.gds layout/plot_integ
 centering: $(BUILD)/centering/centering.spice
 
 $(BUILD)/centering/centering.spice: model/*.py netlist/integrator1.spice netlist/integrator2.spice \
-		netlist/dac_cell.spice netlist/bias.spice netlist/hawcen.spice signoff/hawcen.limits.toml
+		netlist/dac_cell.spice netlist/bias.spice netlist/reference_resistor.spice netlist/resonator_resistor.spice \
+		netlist/hawcen.spice signoff/hawcen.limits.toml
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m model.centering --out $(BUILD)/centering
 
 # after an intended change, the generated files are committed with their generator

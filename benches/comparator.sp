@@ -2,6 +2,7 @@ comparator delay at the outermost thresholds, 10 mV overdrive
 
 .include $ROOT/netlist/comparator.spice
 .include $ROOT/netlist/bias.spice
+.include $ROOT/netlist/reference_resistor.spice
 
 .param vcm=0.9 thr=0.1875 vod=0.01 per=15.625n t0=2n
 .csparam per={per}
@@ -27,7 +28,8 @@ vrefp_src refp_src 0 1.025
 rrefp refp_src refp 50
 vrefn_src refn_src 0 0.775
 rrefn refn_src refn 50
-xbias refp refn ib1 ib2 ibq idacp idacn vbias 0 bias
+xbias refp refn ib1 ib2 ibq idacp idacn refx refy vbias 0 bias
+xrref refx refy 0 reference_resistor
 
 * the other consumers' reference devices
 xload1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -50,7 +50,7 @@ vhi hi 0 {vdd}
 
 * bench reference through 50 ohm; VCM from the quantizer's ladder
 {mod.REFERENCE}
-xbias refp refn ib1 ib2 ibq idacp idacn vdda 0 bias
+xbias refp refn ib1 ib2 ibq idacp idacn refx refy vdda 0 bias
 xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xq vqp vqn refp refn 0 d0 d1 d2 d3 d4 d5 d6 vcm ibq vdda 0 quantizer
 rqp vqp vcm 1meg
@@ -75,7 +75,8 @@ xr2p op mid 0 sky130_fd_pr__res_high_po {R_2}
 xr2n on mid 0 sky130_fd_pr__res_high_po {R_2}
 
 * DAC code 4 high, 3 low; RST low; the corner's trim code
-xdut inp inn vgp vgn op on op on hi hi hi hi 0 0 0 0 0 0 0 hi hi hi {trims} 0 vcm ib1 idacp idacn vdda 0 integrator1
+* R_g's far ends on their own virtual grounds: it carries no current, as the second integrator is not here
+xdut inp inn vgp vgn op on op on vgn vgp hi hi hi hi 0 0 0 0 0 0 0 hi hi hi {trims} 0 vcm ib1 idacp idacn refx refy vdda 0 integrator1
 
 .nodeset v(servo)=0 v(op)=0.9 v(on)=0.9 v(vgp)=0.9 v(vgn)=0.9
 .control

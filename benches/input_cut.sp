@@ -2,6 +2,8 @@ HAWCEN input_cut: first integrator with its input opened and a 5 % P/N skew of t
 .include $ROOT/netlist/bias.spice
 .include $ROOT/netlist/dac_cell.spice
 .include $ROOT/netlist/integrator1.spice
+.include $ROOT/netlist/reference_resistor.spice
+.include $ROOT/netlist/resonator_resistor.spice
 
 * supplies and references through 50 ohm, loaded by the quantizer ladder
 vdda vdda 0 {vdd}
@@ -20,8 +22,8 @@ rlad7 lad6 lad7 30k
 rlad8 lad7 vrefn 30k
 
 * one bias cell per integrator; P instance gets 0.45 uA more at IDACP, N instance at IDACN
-xbiasp vrefp vrefn ib1p ib2p ibqp idacpp idacnp vdda 0 bias
-xbiasn vrefp vrefn ib1n ib2n ibqn idacpn idacnn vdda 0 bias
+xbiasp vrefp vrefn ib1p ib2p ibqp idacpp idacnp refxp refyp vdda 0 bias
+xbiasn vrefp vrefn ib1n ib2n ibqn idacpn idacnn refxn refyn vdda 0 bias
 vmibp ib1p ibp 0
 vmibn ib1n ibn 0
 xl2p ib2p ib2p 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -67,8 +69,9 @@ r2nn onn mid 50k
 cwpn opn 0 50f
 cwnn onn 0 50f
 
-xdutp inpp innp vgpp vgnp opp onp opp onp hil hil hil sel3 0 0 0 0 0 0 selb3 hil hil hil 0 0 0 0 0 hil rst vcm ibp idacpp idacnp vdda 0 integrator1
-xdutn inpn innn vgpn vgnn opn onn opn onn hil hil hil sel3 0 0 0 0 0 0 selb3 hil hil hil 0 0 0 0 0 hil rst vcm ibn idacpn idacnn vdda 0 integrator1
+* R_g's far ends on their own virtual grounds: it carries no current, as the second integrator is not here
+xdutp inpp innp vgpp vgnp opp onp opp onp vgnp vgpp hil hil hil sel3 0 0 0 0 0 0 selb3 hil hil hil 0 0 0 0 0 hil rst vcm ibp idacpp idacnp refxp refyp vdda 0 integrator1
+xdutn inpn innn vgpn vgnn opn onn opn onn vgnn vgpn hil hil hil sel3 0 0 0 0 0 0 selb3 hil hil hil 0 0 0 0 0 hil rst vcm ibn idacpn idacnn refxn refyn vdda 0 integrator1
 
 .control
 save v(vgpp) v(vgnp) v(opp) v(onp) v(vgpn) v(vgnn) v(opn) v(onn) v(vcm) vmibp#branch vmibn#branch

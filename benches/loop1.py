@@ -20,7 +20,7 @@ def deck(env, code):
 * supply, bench reference through 50 ohm, bias cell; VCM from the quantizer's ladder
 vdda vdda 0 {{vdd}}
 {mod.REFERENCE}
-xbias refp refn ib ib2 ibq idacp idacn vdda 0 bias
+xbias refp refn ib ib2 ibq idacp idacn refx refy vdda 0 bias
 xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xq vqp vqn refp refn 0 d0 d1 d2 d3 d4 d5 d6 vcm ibq vdda 0 quantizer
 rqp vqp vcm 1meg
@@ -47,7 +47,8 @@ cwon on 0 50f
 * DAC code {CODE_HIGH} high, {7 - CODE_HIGH} low, trim code {code}, RST low
 vhi hi 0 {{vddd}}
 rhi hi hil 50
-xdut inp inn vgp vgn op on fp fn {sel} {selb} {trims} 0 vcm ib idacp idacn vdda 0 integrator1
+* R_g's far ends on their own virtual grounds: it carries no current, as the second integrator is not here
+xdut inp inn vgp vgn op on fp fn vgn vgp {sel} {selb} {trims} 0 vcm ib idacp idacn refx refy vdda 0 integrator1
 
 .nodeset v(servo)=0 v(op)=0.9 v(on)=0.9 v(vgp)=0.9 v(vgn)=0.9
 

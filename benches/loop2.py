@@ -23,7 +23,8 @@ vss vss 0 0
 * bias cell and ladder on a source of their own, bench reference through 50 ohm
 vddb vddb 0 {{vdd}}
 {mod.REFERENCE}
-xbias refp refn ibol ib ibq idacp idacn vddb vss bias
+xbias refp refn ibol ib ibq idacp idacn refx refy vddb vss bias
+xrref refx refy vss reference_resistor
 
 * the first integrator's reference devices on IDACP and IDACN
 xloadp idacp idacp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=32 l=12 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=2
@@ -39,16 +40,16 @@ vysrc ysrc 0 0.9
 rinp ysrc inp 1k
 rinn ysrc inn 1k
 
-* first integrator virtual grounds
+* R_g of the first integrator into its virtual grounds
 vrgp rgp 0 0.9
 vrgn rgn 0 0.9
+xrg fp fn rgp rgn vss resonator_resistor rg_l={params['rg_l']}
 
 * trim code {code}, reset low
 {trims}
 vrst rst 0 0
 
-xdut inp inn vgp vgn op on fp fn rgp rgn trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib vdda vss integrator2
-+ rg_l={params['rg_l']}
+xdut inp inn vgp vgn op on fp fn trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib vdda vss integrator2
 
 * Tian probes between OP and FP, ON and FN
 vprp fp op dc 0 ac 0

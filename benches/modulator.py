@@ -20,6 +20,15 @@ RESET_NS = 200.0
 # default solver, in a third of the time (doc/notes/transient-step.md).
 TRANSIENT_OPTIONS = "option klu"
 MAX_STEP = "1n"
+
+
+def transient(stop, data, vectors):
+    """The whole-modulator transient to stop (s), its CPU count and its vectors written to data."""
+    return f"""{TRANSIENT_OPTIONS}
+tran {MAX_STEP} {stop} 0 {MAX_STEP}
+rusage
+wrdata {data} {' '.join(vectors)}
+quit"""
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -83,6 +92,11 @@ def trim_nets(code, high):
     return [high if (code >> k) & 1 else "0" for k in range(6)]
 
 
+def trim_sources(code, vdd):
+    """Sources at TRIM0 to TRIM5 (nets trim0 to trim5) for a code."""
+    return "\n".join(f"vtrim{k} trim{k} 0 {level}" for k, level in enumerate(trim_nets(code, vdd)))
+
+
 def centering_parameters(path=ROOT / "netlist" / "centering.spice"):
     values = {}
     for line in open(path):
@@ -96,7 +110,8 @@ def centering_parameters(path=ROOT / "netlist" / "centering.spice"):
     return values
 
 
-CELLS = ["dac_cell", "integrator1", "integrator2", "summing", "comparator", "quantizer", "bias"]
+CELLS = ["dac_cell", "reference_resistor", "resonator_resistor", "integrator1", "integrator2", "summing",
+         "comparator", "quantizer", "bias"]
 
 
 def cell_includes(env):
@@ -111,7 +126,7 @@ def cell_includes(env):
 
 def top_deck(env, stimulus, analysis, saves, code, title):
     vdd = float(env["SIGNOFF_VDD"])
-    trims = "\n".join(f"vtrim{k} trim{k} 0 {vdd if (code >> k) & 1 else 0.0}" for k in range(6))
+    trims = trim_sources(code, vdd)
     params = centering_parameters()
     return f"""* {title}
 .include {env['SIGNOFF_HEADER']}

@@ -30,7 +30,7 @@ def deck(env, code):
 vdda vdda 0 dc {vdd} ac 1
 {mod.REFERENCE}
 
-xbias refp refn ib1 ib2 ibq idacp idacn vdda 0 bias
+xbias refp refn ib1 ib2 ibq idacp idacn refx refy vdda 0 bias
 
 * VCM from the ladder mid-tap, clock held low
 xq vqp vqn refp refn 0 d0 d1 d2 d3 d4 d5 d6 vcm ibq vdda 0 quantizer
@@ -43,13 +43,13 @@ rhi vdda hil 50
 {trims}
 
 * DAC code {CODE_HIGH} high, {7 - CODE_HIGH} low, first integrator out of reset
-xint1 inp inn vg1p vg1n y1p y1n y1p y1n {sel} {selb}
-+ trim0 trim1 trim2 trim3 trim4 trim5 0 vcm ib1 idacp idacn vdda 0 integrator1
+xint1 inp inn vg1p vg1n y1p y1n y1p y1n y2p y2n {sel} {selb}
++ trim0 trim1 trim2 trim3 trim4 trim5 0 vcm ib1 idacp idacn refx refy vdda 0 integrator1 rg_l={params['rg_l']}
 
 * next stage as at the top level; the second integrator is held in reset, so its
 * virtual grounds sit at VCM without a DC servo of their own
-xint2 y1p y1n vg2p vg2n y2p y2n y2p y2n vg1p vg1n
-+ trim0 trim1 trim2 trim3 trim4 trim5 hil vcm ib2 vdda 0 integrator2 rg_l={params['rg_l']}
+xint2 y1p y1n vg2p vg2n y2p y2n y2p y2n
++ trim0 trim1 trim2 trim3 trim4 trim5 hil vcm ib2 vdda 0 integrator2
 xsum y1n y1p y2p y2n {sel} {selb} vqp vqn vdda 0 summing
 + rff1_l={params['rff1_l']} rff2_l={params['rff2_l']} reld_l={params['reld_l']}
 

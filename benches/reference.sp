@@ -1,5 +1,6 @@
 HAWCEN bias DAC reference loop margins (Tian probes across the loop resistors)
 .include $ROOT/netlist/bias.spice
+.include $ROOT/netlist/reference_resistor.spice
 
 * supplies
 vdda vdda 0 {vdd}
@@ -26,7 +27,8 @@ xlq ibq ibq vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xldn idacn idacn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xldp idacp idacp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xdut vrefp vrefn ib1 ib2 ibq idacp idacn vdda vss bias
+xdut vrefp vrefn ib1 ib2 ibq idacp idacn refx refy vdda vss bias
+xrref refx refy vss reference_resistor
 
 * Each loop runs through a 3-square resistor inside the cell. A current 1/R across it
 * is the same as a 1 V source in series, so the probe needs no opening in the cell.

@@ -18,7 +18,7 @@ DBFS = -3.0
 
 def noise_deck(env, code):
     vdd = float(env["SIGNOFF_VDD"])
-    trims = "\n".join(f"vtrim{k} trim{k} 0 {vdd if (code >> k) & 1 else 0.0}" for k in range(6))
+    trims = mod.trim_sources(code, vdd)
     sel = " ".join(f"sel{k}" for k in range(7)) + " " + " ".join(f"selb{k}" for k in range(7))
     sels = "\n".join(f"vsel{k} sel{k} 0 {vdd if k < 4 else 0}\nvselb{k} selb{k} 0 {0 if k < 4 else vdd}"
                      for k in range(7))
@@ -27,7 +27,7 @@ def noise_deck(env, code):
 .include {env['SIGNOFF_HEADER']}
 vdda vdda 0 {{vdd}}
 {mod.REFERENCE}
-xbias refp refn ib1 ib2 ibq idacp idacn vdda 0 bias
+xbias refp refn ib1 ib2 ibq idacp idacn refx refy vdda 0 bias
 xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xloadq ibq ibq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 vcm vcm_src 0 0.9
@@ -46,7 +46,8 @@ vmidp vmidp 0 dc 0.9 ac 1
 vmidn vmidn 0 dc 0.9
 rsrcp inp_src inp 50
 rsrcn inn_src inn 50
-xdut inp inn vgp vgn op on op on {sel} trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib1 idacp idacn vdda 0 integrator1
+* R_g's far ends on their own virtual grounds: it carries no current, as the second integrator is not here
+xdut inp inn vgp vgn op on op on vgn vgp {sel} trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib1 idacp idacn refx refy vdda 0 integrator1
 rl2p op vl 50k
 rl2n on vl 50k
 rlfp op vl 6.8k
@@ -102,11 +103,7 @@ rinp inp_src inp 50
 vinn_src inn_src 0 sin({mod.VCM} {-amplitude} {frequency} 0 0 0)
 rinn inn_src inn 50"""
         saves = ["v(inp)", "v(inn)", "v(sum0)", "v(sum1)", "v(sum2)"]
-        analysis = f"""{mod.TRANSIENT_OPTIONS}
-tran {mod.MAX_STEP} {stop + mod.PERIOD} 0 {mod.MAX_STEP}
-rusage
-wrdata spectrum.dat {' '.join(saves)}
-quit"""
+        analysis = mod.transient(stop + mod.PERIOD, "spectrum.dat", saves)
         deck = mod.top_deck(env, stimulus, analysis, saves, code, "HAWCEN spectrum run at -3 dBFS")
         folder = mod.run(deck, "spectrum", timeout_s=6 * 3600)
         mod.run(noise_deck(env, code), "noise", timeout_s=1800)

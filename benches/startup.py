@@ -71,17 +71,17 @@ rhi vdda hil 50
 {trims}
 
 * bias outputs into their consumers through ammeters
-xbias refp refn ib1b ib2b ibqb idacpb idacnb vdda 0 bias
+xbias refp refn ib1b ib2b ibqb idacpb idacnb refx refy vdda 0 bias
 vmib1 ib1b ib1 0
 vmib2 ib2b ib2 0
 vmibq ibqb ibq 0
 vmidacp idacp idacpb 0
 vmidacn idacnb idacn 0
 
-xint1 inp inn vg1p vg1n y1p y1n y1p y1n {sel} {selb}
-+ trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib1 idacp idacn vdda 0 integrator1
-xint2 y1p y1n vg2p vg2n y2p y2n y2p y2n vg1p vg1n
-+ trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib2 vdda 0 integrator2 rg_l={params['rg_l']}
+xint1 inp inn vg1p vg1n y1p y1n y1p y1n y2p y2n {sel} {selb}
++ trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib1 idacp idacn refx refy vdda 0 integrator1 rg_l={params['rg_l']}
+xint2 y1p y1n vg2p vg2n y2p y2n y2p y2n
++ trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib2 vdda 0 integrator2
 xsum y1n y1p y2p y2n {sel} {selb} vqp vqn vdda 0 summing
 + rff1_l={params['rff1_l']} rff2_l={params['rff2_l']} reld_l={params['reld_l']}
 xq vqp vqn refp refn 0 d0 d1 d2 d3 d4 d5 d6 vcm ibq vdda 0 quantizer

@@ -42,12 +42,7 @@ rinn inn_src inn 50"""
                  "v(refp)", "v(refn)", "i(vdda)", "i(vddd)", "i(vrefp_src)", "i(vrefn_src)"]
         columns = ["inp", "inn", "vqp", "vqn", "sum0", "sum1", "sum2", "refp", "refn",
                    "ivdda", "ivddd", "irefp", "irefn"]
-        vectors = " ".join(s for s in saves)
-        analysis = f"""{mod.TRANSIENT_OPTIONS}
-tran {mod.MAX_STEP} {stop + mod.PERIOD} 0 {mod.MAX_STEP}
-rusage
-wrdata {name}.dat {vectors}
-quit"""
+        analysis = mod.transient(stop + mod.PERIOD, f"{name}.dat", saves)
         deck = mod.top_deck(env, stimulus, analysis, saves, code, f"HAWCEN {name} run at {dbfs} dBFS")
         folder = mod.run(deck, name, timeout_s=7000)
         table = mod.read_table(folder / f"{name}.dat", columns)

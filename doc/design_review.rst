@@ -193,13 +193,15 @@ are from ``signoff sim`` on the schematic unless a row names another run.
      - serious
      - Upper loop compensated to VDDA, cascodes in the fixed-gm core,
        cascode-gate generators retuned
-       (``doc/notes/bias-supply-rejection.md``). Not yet met: 45.7 dB in
-       one sample at ss_hot and 45.9 dB at ss_cold, and one ff_hot sample
-       trips the bench's common-mode check (the first opamp's output common
-       mode has about 24 mV sigma with mismatch).
+       (``doc/notes/bias-supply-rejection.md``). The first opamp's tails
+       and load bias are separate units, because m= copies share one
+       mismatch draw, and its CMFB pair has four times the area, so the
+       output common mode stays within 14 mV of VCM. The DAC's gate lines
+       are stiffer and its source dummy wider.
      - Locked row ``psrr`` on the rebuilt bench ``psrr`` (bias cell, VCM
        from the ladder, the next stage as at the top level, the corner's
-       trim code); listed in ``signoff/pending``.
+       trim code). The hot 1.62 V crossings still miss and are listed in
+       ``signoff/pending``.
    * - 2
      - The model's SNDR missed 64 dB because comparator offsets make the
        quantizer steps uneven (5.5 mV sigma).
@@ -268,3 +270,32 @@ are from ``signoff sim`` on the schematic unless a row names another run.
      - ``signoff run signoff/integrator1.toml``: DRC, LVS, extraction,
        ``pm_diff`` on the extracted netlist and the planted fault
        ``tests/faults/layout_dummy_nets.patch``.
+   * - 9
+     - The tone gain erred by 3.05 % at ss_hot. R_in is a 1.41 um strip
+       and R_ref was a 0.35 um strip in the bias cell, so their ratio moved
+       by 2 to 3 % over the resistor corners.
+     - moderate
+     - R_ref is eight of R_in's units, drawn in the first integrator in one
+       line with R_in and sharing its centroid; the bias cell senses it
+       through two ports (``doc/notes/reference-resistor-unit.md``).
+     - Locked row ``tone_gain`` (bench ``tone``, every corner).
+   * - 10
+     - The spectrum read 51.8 dB at tt, set by a second harmonic at
+       -52 dBc. The retiming flip-flop made QB with one inverter and Q with
+       two, so with the select lines' wire load one direction of a DAC
+       transition left both switches of a cell off for a moment.
+     - serious
+     - Flip-flop with matched paths for D and its complement, ending in
+       cross-coupled NOR gates, so both switches conduct through every
+       transition (``doc/notes/spectrum-sndr.md``). The row is still
+       short of 66 dB.
+     - Locked row ``sndr_transistors`` (bench ``spectrum``); listed in
+       ``signoff/pending``.
+   * - 11
+     - R_g sat in the second integrator, so the first virtual grounds left
+       the drawn core on a long route.
+     - moderate
+     - R_g is drawn in the first integrator, and the long route carries
+       y2 (``doc/notes/integrator1-layout-resonator-row.md``).
+     - ``signoff run signoff/integrator1.toml`` (extraction, ``pm_diff``
+       on the extracted netlist).

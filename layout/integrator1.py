@@ -39,6 +39,8 @@ OUTPUTS = ["OP", "xota/xb", "xota/xa", "ON"]  # lowest tracks of a channel, at t
 FINGER_MAX = 20.0      # widest finger drawn
 SEGMENT_MAX = 45.0     # longest resistor segment
 PLATE_MAX = 30.0       # widest MIM unit the generator allows
+RESISTOR_LINE = "NRPRRPRDRNRRNRP"  # R_in's P and N sides and R_ref's units, D a dummy
+REACH_THROUGH = ("xrg/",)          # tall devices of a down row whose own lines pass its channel
 
 
 # netlist
@@ -55,7 +57,9 @@ def read_subcircuits(paths):
             head = words[0].lower()
             if head == ".subckt":
                 name = words[1]
-                subcircuits[name] = {"ports": words[2:], "elements": []}
+                subcircuits[name] = {"ports": [w for w in words[2:] if "=" not in w],
+                                     "params": dict(w.split("=") for w in words[2:] if "=" in w),
+                                     "elements": []}
             elif head == ".ends":
                 name = None
             elif name:
@@ -63,10 +67,24 @@ def read_subcircuits(paths):
     return subcircuits
 
 
-def flatten(subcircuits, cell, prefix="", nets=None):
+def read_parameters(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if line.lower().startswith(".param"):
+            values.update(item.split("=") for item in line.split()[1:])
+    return values
+
+
+def flatten(subcircuits, cell, prefix="", nets=None, given=None):
     ports = subcircuits[cell]["ports"]
     nets = nets or {port: port for port in ports}
+    scope = dict(subcircuits[cell]["params"], **(given or {}))
     devices = []
+
+    def value(text):
+        if text.startswith("{") and text.endswith("}"):
+            return scope[text[1:-1].strip()]
+        return text
 
     def net(node):
         if node in nets:
@@ -77,17 +95,21 @@ def flatten(subcircuits, cell, prefix="", nets=None):
         name = words[0]
         if name[0].lower() == "c":
             continue                    # wire estimates are not drawn
-        params = dict(w.split("=") for w in words if "=" in w)
+        params = {key: value(text) for key, text in (w.split("=") for w in words if "=" in w)}
         nodes = [w for w in words[1:] if "=" not in w]
         model = nodes[-1]
         nodes = nodes[:-1]
         if model in subcircuits:
             inner = dict(zip(subcircuits[model]["ports"], [net(n) for n in nodes]))
-            devices += flatten(subcircuits, model, prefix + name + "/", inner)
+            devices += flatten(subcircuits, model, prefix + name + "/", inner, params)
             continue
+
+        # a resistor model that carries its width in its name (res_high_po_0p35)
+        fixed = re.search(r"_(\d)p(\d+)$", model)
+        width = float(params.get("w", 0)) or (float(f"{fixed[1]}.{fixed[2]}") if fixed else 0.0)
         devices.append({"name": prefix + name, "model": model,
                         "nets": [net(n) for n in nodes],
-                        "w": float(params.get("w", 0)), "l": float(params.get("l", 0)),
+                        "w": width, "l": float(params.get("l", 0)),
                         "m": int(params.get("m", 1))})
     return devices
 
@@ -190,6 +212,24 @@ def row_order(devices):
             if device["name"] not in placed and test(device["name"]):
                 place(device)
 
+    def units(pattern, groups):
+        """As interleave, for sets drawn as separate devices: each digit takes the next
+        device of its group."""
+        names = [name for group in groups for name in group]
+        if not all(name in by_name for name in names):
+            return
+        queues = [list(group) for group in groups]
+        first = by_name[groups[0][0]]
+        rail = "VSS" if "nfet" in first["model"] else "VDDA"
+        width, fingers = split_fet(first)[0]
+        for symbol in pattern:
+            if symbol == "D":
+                add(dummy(first, rail), w=width, nf=fingers)
+                continue
+            name = queues[int(symbol)].pop(0)
+            add(by_name[name], w=width, nf=fingers)
+            placed.add(name)
+
     # row 0: the CMFB and the tail at the left end, next to the spines of their nets, then every
     # device on a virtual ground, mirrored about the input pair where the virtual grounds' spines
     # rise
@@ -206,6 +246,13 @@ def row_order(devices):
     # CMFB pair around its sense device
     interleave("D10200201D", ["xota/xmc1", "xota/xmc2", "xota/xmc3"],
                {"xota/xmc1": 4, "xota/xmc2": 2, "xota/xmc3": 2})
+
+    # the tail, the CMFB tail and the load bias as one array of units, so that the output
+    # common mode, which follows the load current against the other two, sees no gradient
+    tail = ["xota/xmt"] + [f"xota/xmtu{k}" for k in range(1, 12)]
+    cmfb_tail = ["xota/xmct"] + [f"xota/xmctu{k}" for k in range(1, 8)]
+    load_bias = ["xota/xmb1"] + [f"xota/xmb1u{k}" for k in range(1, 8)]
+    units("D" + "01201020120102" + "20102102010210" + "D", [tail, cmfb_tail, load_bias])
     leftover(lambda name: name in ("xota/xmct", "xota/xmcca", "xota/xmccb"))
     leftover(lambda name: name in ("xota/xm2a", "xota/xm2b", "xota/xmt"))
 
@@ -217,13 +264,16 @@ def row_order(devices):
         if name in by_name:
             place(by_name[name])
 
-    # input resistors as equal units between dummies
-    parts = ["xrinp1", "xrinn1", "xrinn2", "xrinp2", "xrinp3", "xrinn3"]
-    if all(name in by_name for name in parts):
-        add(dummy(by_name["xrinp1"], "VSS"))
-        for name in parts:
-            place(by_name[name])
-        add(dummy(by_name["xrinp1"], "VSS"))
+    # input resistors and R_ref as equal units in one line, about a middle dummy so that
+    # both sides of R_in and R_ref share its centroid
+    parts = {"P": ["xrinp1", "xrinp2", "xrinp3"], "N": ["xrinn1", "xrinn2", "xrinn3"],
+             "R": [f"xrref/xrref{k}" for k in range(1, 9)]}
+    if all(name in by_name for names in parts.values() for name in names):
+        for symbol in "D" + RESISTOR_LINE + "D":
+            if symbol == "D":
+                add(dummy(by_name["xrinp1"], "VSS"))
+            else:
+                place(by_name[parts[symbol].pop(0)])
 
     # input pair, common centroid
     interleave("D01100110D", ["xota/xm1a", "xota/xm1b"], {"xota/xm1a": 4, "xota/xm1b": 4})
@@ -244,6 +294,18 @@ def row_order(devices):
     for index in [0, 2, 4, 3, 5, 6, 1]:
         leftover(lambda name: name.startswith(f"xdac{index}/") and name.split("/")[1] not in
                  ("xmps", "xmpc", "xmns", "xmnc"))
+
+    # R_g's halves as segments in ABBA pairs, mirrored about a middle dummy. The segments on
+    # the virtual grounds come first, next to the switches, so the virtual grounds' tracks
+    # end there and y2 takes the long way.
+    if all(name in by_name for name in ("xrg/xrgp", "xrg/xrgn")):
+        halves = [segments(by_name["xrg/xrgp"]), segments(by_name["xrg/xrgn"])]
+        left = [k % 4 in (1, 2) for k in range(len(halves[0]))]
+        order = left + [None] + [not half for half in left[::-1]]
+        spare = dummy(halves[0][0], "VSS")
+        for half in [None] + order + [None]:
+            add(spare if half is None else halves[half].pop())
+        placed.update(("xrg/xrgp", "xrg/xrgn"))
 
     # row 2: DAC array, the cells about the middle, the references and the unit copy among them
     current[0] = 2
@@ -443,8 +505,13 @@ class Drawing:
 
 
 def build(out, work, only=None):
-    subcircuits = read_subcircuits([ROOT / "netlist/dac_cell.spice", ROOT / "netlist/integrator1.spice"])
-    devices = flatten(subcircuits, "integrator1")
+    subcircuits = read_subcircuits([ROOT / f"netlist/{name}.spice" for name in
+                                    ("dac_cell", "reference_resistor", "resonator_resistor", "integrator1")])
+
+    # R_g is drawn at the centering's length, which LVS compares with the schematic's default
+    centering = read_parameters(ROOT / "netlist/centering.spice")
+    given = {key: centering[key] for key in subcircuits["integrator1"]["params"] if key in centering}
+    devices = flatten(subcircuits, "integrator1", given=given)
     if only:
         devices = [d for d in devices if re.search(only, d["name"])]
     row = row_order(devices)
@@ -472,15 +539,26 @@ def build(out, work, only=None):
     for index in sorted({item["row"] for item in row}):
         items = [item for item in row if item["row"] == index]
         down = index in DOWN_ROWS
+
+        # R_g's segments are several times as tall as the DAC switches beside them, so the channel
+        # starts above the switches and R_g's own nets take tracks above its top. Otherwise
+        # every switch line would rise past R_g and load the DAC's steering nodes. The switches
+        # stay centred on the pair, with R_g to their right.
+        def reaches(item):
+            return down and item["device"]["name"].startswith(REACH_THROUGH)
+
+        short = [item for item in items if not reaches(item)] or items
         x = 0.0
         if down and pair_xs:
-            width = sum(advance(layout, item) for item in items)
+            width = sum(advance(layout, item) for item in short)
             x = snap(max(0.0, sum(pair_xs) / len(pair_xs) - width / 2))
 
         # devices hang from the top of their row, so the short ones reach the channel with
         # short lines; in a row that drops its sensitive lines they stand on the bottom
-        row_top = snap(row_base + max(layout.cell(cell_key(item)).dbbox().height() for item in items))
+        row_top = snap(row_base + max(layout.cell(cell_key(item)).dbbox().height() for item in short))
         height = row_top
+        reach_top = 0.0
+        reach_nets, shared_nets = set(), set()
         for item in items:
             device = item["device"]
             nets = device["nets"]
@@ -517,8 +595,12 @@ def build(out, work, only=None):
                     drawing.mcon(tx, ty)
                     drawing.via1(tx, ty)
                 lines.append((index, net, tx, ty, "m4" if kind == "m4" else "m2"))
+                (reach_nets if reaches(item) else shared_nets).add(net)
             x = snap(x + advance(layout, item))
-            height = max(height, base_y + bbox.top)
+            if reaches(item):
+                reach_top = max(reach_top, base_y + bbox.top)
+            else:
+                height = max(height, base_y + bbox.top)
         right_edge = max(right_edge, x)
 
         # the first row drops its sensitive lines below the block, where nets whose spans do not
@@ -559,12 +641,19 @@ def build(out, work, only=None):
             others = ["VSS"] + [net for net in others if net != "VSS"]
         if dropped and "VDDA" in others:
             others = [net for net in others if net != "VDDA"] + ["VDDA"]
+        late = [net for net in others if net in reach_nets - shared_nets]
+        others = [net for net in others if net not in late]
         y = snap(height + clearance(items))
         for net in wide + others:
             track_y[index, net] = y
             y = snap(y + (SENSITIVE_PITCH if net in wide else TRACK_PITCH))
             if wide and net == wide[-1]:
                 y = snap(y + SENSITIVE_GAP)
+        if late:
+            y = max(y, snap(reach_top + CHANNEL_CLEAR))
+            for net in late:
+                track_y[index, net] = y
+                y = snap(y + TRACK_PITCH)
 
         # the next row's dropped lines end on their own tracks at the top of this channel,
         # so they cross no other net

@@ -255,13 +255,13 @@ def designed_gain(corner, result):
     tone frequency at this corner (input filter and loop)."""
     from . import characterize as ch
     from measure import sine
-    full_scale = 7.0 * ch.R_IN_PARTS * poly_resistance(ch.R_IN_PART_LENGTH, ch.R_IN_WIDTH) * 0.25 / poly_resistance(ch.R_REF_LENGTH, ch.R_REF_WIDTH)
+    full_scale = 7.0 * 0.25 * ch.R_IN_PARTS / ch.R_REF_PARTS
     loop = corner_loop(corner, result.codes[corner.name], result.resistors, result.r_g)
     amplitude = 0.25 / (loop.i_fs * loop.r_in) * 10 ** (-3.0 / 20)
     k = np.arange(16 * 256 + 600)
     u = amplitude * np.sin(2 * np.pi * TONE_HZ * k * PERIOD)
     run = md.simulate(loop, PERIOD, corner.delay, u)
-    fitted, _, _ = sine.fit(k[600:] * PERIOD, run.output[600:], TONE_HZ)
+    fitted, _, _ = sine.fit(k[600:] * PERIOD, run.output[600:], TONE_HZ, window=True)
     return full_scale, fitted / amplitude
 
 

@@ -26,9 +26,12 @@ LOAD_Y2 = {"r_ff2": 6.8e3, "r_g": 1.0e6, "c": 60e-15}
 R_IN_PART_LENGTH = 14.1           # um, three parts a side
 R_IN_PARTS = 3
 R_IN_WIDTH = 1.41
-R_REF_LENGTH = 26.95              # um, w = 0.35, the DAC reference resistor in the bias block
-R_REF_WIDTH = 0.35
+R_REF_PARTS = 8                   # parts of R_in's geometry in series, the DAC reference resistor
 R_2 = 50e3
+R_G_LOAD_LENGTH = 863.45          # um, R_g on the second integrator's outputs in its deck, 860 kOhm
+# The model puts R_g between g1 and y2 itself, so the first integrator's deck keeps the R_g
+# inside integrator1 down to one square, its ends on their own virtual ground.
+R_G_STUB_LENGTH = 0.35
 C_IN = 15.8e-12                   # half circuit of each 7.9 pF input filter capacitor
 CP_G1 = 150e-15
 CP_G2 = 80e-15
@@ -109,7 +112,7 @@ def _bias_block(vdd):
     return f"""vdda vdda 0 {vdd}
 vrefp refp 0 1.025
 vrefn refn 0 0.775
-xbias refp refn ib1 ib2 ibq idacp idacn vdda 0 bias
+xbias refp refn ib1 ib2 ibq idacp idacn refx refy vdda 0 bias
 xloadq ibq ibq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 vcm vcm_src 0 0.9
 rcm vcm_src vcm 60k
@@ -118,7 +121,7 @@ vrst rst 0 0"""
 
 def integrator1_deck(corner, folder):
     vdd = corner["vdd"]
-    cells = "\n".join(f".include {ROOT}/netlist/{c}.spice" for c in ("dac_cell", "integrator1", "bias"))
+    cells = "\n".join(f".include {ROOT}/netlist/{c}.spice" for c in ("dac_cell", "reference_resistor", "resonator_resistor", "integrator1", "bias"))
     sel = " ".join(f"sel{k}" for k in range(7)) + " " + " ".join(f"selb{k}" for k in range(7))
     trims = " ".join(f"trim{k}" for k in range(6))
     sources = "\n".join(f"vsel{k} sel{k} 0 {vdd if k < 4 else 0}\nvselb{k} selb{k} 0 {0 if k < 4 else vdd}"
@@ -139,7 +142,8 @@ cln on 0 60f"""
 xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 {sources}
 {_servo('op', 'on', 6e-5, '26u')}
-xdut inp inn vgp vgn op on op on {sel} {trims} rst vcm ib1 idacp idacn vdda 0 integrator1
+xdut inp inn vgp vgn op on op on vgn vgp {sel} {trims} rst vcm ib1 idacp idacn refx refy vdda 0 integrator1
++ rg_l={R_G_STUB_LENGTH}
 {loads}
 xrtest rt_a 0 0 sky130_fd_pr__res_high_po w={R_IN_WIDTH} l={R_IN_PART_LENGTH}
 vrtest rt_a 0 1
@@ -182,7 +186,7 @@ def _code_block(code, vdd, tag):
 
 def integrator2_deck(corner, folder):
     vdd = corner["vdd"]
-    cells = "\n".join(f".include {ROOT}/netlist/{c}.spice" for c in ("integrator2", "bias"))
+    cells = "\n".join(f".include {ROOT}/netlist/{c}.spice" for c in ("reference_resistor", "resonator_resistor", "integrator2", "bias"))
     trims = " ".join(f"trim{k}" for k in range(6))
     sources = "\n".join(f"vtrim{k} trim{k} 0 0" for k in range(6))
     codes = "\n".join(_code_block(code, vdd, "i2") for code in (0, 63))
@@ -191,14 +195,16 @@ def integrator2_deck(corner, folder):
 {cells}
 {_bias_block(vdd)}
 xload1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xrref refx refy 0 reference_resistor
 vidn idacn_s 0 0.7
 ridn idacn idacn_s 10k
 vidp idacp_s 0 {vdd - 0.7}
 ridp idacp idacp_s 10k
 vrg vrg 0 0.9
+xrg op on vrg vrg 0 resonator_resistor rg_l={R_G_LOAD_LENGTH}
 {sources}
 {_servo('op', 'on', 2e-4, '8u')}
-xdut inp inn vgp vgn op on op on vrg vrg {trims} rst vcm ib2 vdda 0 integrator2
+xdut inp inn vgp vgn op on op on {trims} rst vcm ib2 vdda 0 integrator2
 rlfp op vl 6.8k
 rlfn on vl 6.8k
 vl vl 0 0.9

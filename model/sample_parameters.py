@@ -10,7 +10,8 @@ from . import characterize as ch
 from .centering import PERIOD
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["dac_cell", "integrator1", "integrator2", "summing", "comparator", "quantizer", "bias"]
+CELLS = ["dac_cell", "reference_resistor", "resonator_resistor", "integrator1", "integrator2", "summing",
+         "comparator", "quantizer", "bias"]
 VCM = 0.9
 REFP = 1.025
 REFN = 0.775
@@ -82,13 +83,15 @@ def header_line(corner):
     return ch.header(corner)
 
 
-def bias_cell():
-    """The bias cell, fed from the bench reference pins through 50 ohm."""
+def bias_cell(resistor=False):
+    """The bias cell, fed from the bench reference pins through 50 ohm, with R_ref of its own
+    where integrator1 is not in the deck."""
+    own = "\nxrref refx refy 0 reference_resistor" if resistor else ""
     return f"""vrefp_src refp_src 0 {REFP}
 rrefp refp_src refp 50
 vrefn_src refn_src 0 {REFN}
 rrefn refn_src refn 50
-xbias refp refn ib1 ib2 ibq idacp idacn vdda 0 bias
+xbias refp refn ib1 ib2 ibq idacp idacn refx refy vdda 0 bias{own}
 vcm vcm_src 0 {VCM}
 rcm vcm_src vcm 60k"""
 
@@ -162,7 +165,7 @@ def threshold_deck(corner, knots, netlist=None):
 {cell_includes(netlist)}
 {top_cells()}
 vdda vdda 0 {vdd}
-{bias_cell()}
+{bias_cell(resistor=True)}
 xload1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xloadn idacn idacn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -295,7 +298,8 @@ vgn vgn 0 {VCM}
 vin vin_src 0 {VCM}
 rinp vin_src inp 50
 rinn vin_src inn 50
-xdut inp inn vgp vgn op on op on {selects()} trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib1 idacp idacn vdda 0 integrator1
+xdut inp inn vgp vgn op on op on vgn vgp {selects()} trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib1 idacp idacn refx refy vdda 0 integrator1
++ rg_l={ch.R_G_STUB_LENGTH}
 rl2p op vl 50k
 rl2n on vl 50k
 rlfp op vl 6.8k
@@ -372,7 +376,8 @@ vmidp vmidp 0 dc {VCM} ac 0
 vmidn vmidn 0 dc {VCM} ac 0
 rsrcp inp_src inp 50
 rsrcn inn_src inn 50
-xdut inp inn vgp vgn op on op on {selects()} trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib1 idacp idacn vdda 0 integrator1
+xdut inp inn vgp vgn op on op on vgn vgp {selects()} trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib1 idacp idacn refx refy vdda 0 integrator1
++ rg_l={ch.R_G_STUB_LENGTH}
 rl2p op vl 50k
 rl2n on vl 50k
 rlfp op vl 6.8k

@@ -1,6 +1,6 @@
 * HAWCEN bias, fixed-gm core with start-up and the DAC reference current
 
-.subckt bias VREFP VREFN IB1 IB2 IBQ IDACP IDACN VDDA VSS
+.subckt bias VREFP VREFN IB1 IB2 IBQ IDACP IDACN X Y VDDA VSS
 
 * fixed-gm core, 10 uA per branch at tt, 4:1 NMOS ratio
 xmn1 N1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -38,7 +38,9 @@ xmo3c IBQ VBPC O3 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=
 * impedance (with rail caps on both loops it rings near 20 MHz). The upper loop's cap goes
 * from GA to VDDA instead: a Miller cap to X held the PMOS gates to a grounded node, so at
 * 500 kHz they could not follow VDDA and every DAC reference carried the supply ripple.
-xrref X Y VSS sky130_fd_pr__res_high_po_0p35 l=26.95 $ 77 squares, 27.8k
+* R_ref (netlist/reference_resistor.spice) sits in the first integrator between X and Y,
+* interleaved with R_in. X and Y carry the reference current out of this cell while both loops
+* sense them, so any wire between here and the resistor adds to R_ref.
 xmpx PX GAG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpxc X VBPC PX VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmnyc Y VBNC NY VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -12,7 +12,9 @@ xmpswn VGN SELB sp2 sp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 * The steering node sits at the virtual-ground voltage and couples supply ripple through
 * the cascode's drain junction and the off switch's gate. A copy without current is always
 * steered to the other side, so both virtual grounds see the same coupling at any code.
-xmpd spd VDDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; off, drain as the cascode's
+* The cascode's source lags VDDA by about 1/A of the ripple, and the capacitance there adds
+* current to the cell that an off copy lacks, most at ss_hot, so the copy is a little wider.
+xmpd spd VDDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58  ; off, 2 um wider than the cascode
 xmpdp VGP SELB spd spd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpdn VGN SEL spd spd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -1,23 +1,39 @@
 * HAWCEN top level: blocks, clock buffer, retiming, logic in d_cosim
 
-* clocked-CMOS negative-edge flip-flop with both outputs for one DAC element
+* clocked-CMOS negative-edge flip-flop with both outputs for one DAC element, in two
+* matched paths (D and its complement) so that Q and QB switch together
 .subckt retime D CK CKB Q QB VDD VSS
-* master, open while CK is high
+xdi DB D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdin DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* path A: master open while CK is high, slave while CK is low
 xm1 m1 D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm2 mm CKB m1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm3 mm CK m2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm4 m2 D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* slave, open while CK is low
 xs1 s1 mm VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xs2 ss CK s1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xs3 ss CKB s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs4 s2 mm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* outputs: QB from one inverter, Q from two, so Q lags QB; with the select lines' load this
-* gives the loop a second harmonic at -52 dBc (doc/notes/spectrum-sndr.md)
-xq1 QB ss VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xq2 QB ss VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
-xq3 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xq4 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
+* path B, the same from DB
+xbm1 bm1 DB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbm2 bmm CKB bm1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbm3 bmm CK bm2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbm4 bm2 DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbs1 bs1 bmm VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbs2 bss CK bs1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbs3 bss CKB bs2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbs4 bs2 bmm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* outputs: cross-coupled NOR gates, so that each output rises only after the other has
+* fallen; both select lines are low for about one gate at every transition, either way,
+* and the DAC's PMOS switches then both conduct
+xqa1 qa1 bss VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xqa2 Q QB qa1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xqa3 Q bss VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
+xqa4 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
+xqb1 qb1 ss VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xqb2 QB Q qb1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xqb3 QB ss VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
+xqb4 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
 .ends retime
 
 .subckt hawcen_inv A Y VDD VSS wp=0.84 wn=0.42
@@ -43,14 +59,18 @@ cwire_ckrb ckrb VSS 40f
 * reset, active high inside
 xrst RST_N rst VDDA VSS hawcen_inv wp=0.84 wn=0.42
 
-xbias VREFP VREFN ib1 ib2 ibq idacp idacn VDDA VSS bias
+* refx and refy carry the reference current to R_ref in the first integrator while the bias
+* loops hold them at VREFP and VREFN, so wire between the bias cell and the resistor adds to
+* R_ref. Route the current and the loops' sense (gates of xma1 and xmb1) as separate wires
+* that join only at the resistor's heads, REFX and REFY.
+xbias VREFP VREFN ib1 ib2 ibq idacp idacn refx refy VDDA VSS bias
 
-xint1 INP INN vg1p vg1n y1p y1n y1p y1n
+xint1 INP INN vg1p vg1n y1p y1n y1p y1n y2p y2n
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 selb0 selb1 selb2 selb3 selb4 selb5 selb6
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 rst vcm ib1 idacp idacn VDDA VSS integrator1
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 rst vcm ib1 idacp idacn refx refy VDDA VSS integrator1 rg_l={rg_l}
 
-xint2 y1p y1n vg2p vg2n y2p y2n y2p y2n vg1p vg1n
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 rst vcm ib2 VDDA VSS integrator2 rg_l={rg_l}
+xint2 y1p y1n vg2p vg2n y2p y2n y2p y2n
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 rst vcm ib2 VDDA VSS integrator2
 
 * estimated wire loads between the blocks: the virtual grounds and outputs of the first
 * integrator, y2 on its long way back to R_g, and the DAC selects across the core

@@ -1,13 +1,25 @@
-* HAWCEN first integrator: opamp-RC with trimmed C1 bank, reset, seven-cell current DAC
+* HAWCEN first integrator: opamp-RC with trimmed C1 bank, reset, seven-cell current DAC, R_ref and R_g
 
 .subckt ota1 INP INN OUTP OUTN SNSP SNSN VCM IB VDDA VSS
 
 * bias
 xmb0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; 10 uA reference, unit of every NMOS mirror
+
+* load bias, 80 uA
+* The output common mode follows any error in the load current against the tail and CMFB
+* currents. This branch has eight units, each drawn on its own because m= copies share one
+* mismatch draw, and a full copy of the load and its cascode.
 xmb1 nb1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmb1c vbp VCM nb1 VSS sky130_fd_pr__nfet_01v8_lvt w=13.333 l=0.5 ad=3.867 as=3.867 pd=27.247 ps=27.247  ; holds the mirror at the tail voltage
-xmb2 pbr vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=28.5 l=1 ad=8.265 as=8.265 pd=57.58 ps=57.58  ; matches the load at 1/8
-xmb2c vbp vcp pbr VDDA sky130_fd_pr__pfet_01v8_lvt w=28.5 l=0.5 ad=8.265 as=8.265 pd=57.58 ps=57.58
+xmb1u1 nb1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb1u2 nb1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb1u3 nb1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb1u4 nb1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb1u5 nb1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb1u6 nb1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb1u7 nb1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb1c vbp VCM nb1 VSS sky130_fd_pr__nfet_01v8_lvt w=106.667 l=0.5 ad=30.933 as=30.933 pd=213.913 ps=213.913  ; input density, holds the mirror at the tail voltage
+xmb2 pbr vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=228 l=1 ad=66.12 as=66.12 pd=456.58 ps=456.58  ; as xm9a, so the copy is exact
+xmb2c vbp vcp pbr VDDA sky130_fd_pr__pfet_01v8_lvt w=228 l=0.5 ad=66.12 as=66.12 pd=456.58 ps=456.58  ; as xm7a
 
 * PMOS cascode gate, 0.2 V across the load
 * The cascodes xm7a and xm7b get what the output device's Vsg leaves above the load,
@@ -26,7 +38,18 @@ xmb6 vcn vcn scn VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.
 xrcn scn tr VSS sky130_fd_pr__res_high_po w=0.35 l=12  ; 12 kOhm, the rest goes to xm3a and xm3b at ss_hot
 
 * input stage
-xmt tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12  ; 120 uA
+xmt tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; 120 uA in twelve units, each drawn on its own so that their mismatch averages
+xmtu1 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtu2 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtu3 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtu4 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtu5 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtu6 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtu7 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtu8 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtu9 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtu10 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtu11 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm1a na INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; large area for 1/f noise and offset
 xm1b nb INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xm3a xa vcn na VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; weak inversion, 0.1 V saturation
@@ -42,10 +65,17 @@ xm9b pb vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=228 l=1 ad=66.12 as=66.12 pd=456
 * the sense gate stays far above the CMFB crossover.
 xrsp SNSP scm VSS sky130_fd_pr__res_high_po w=1.41 l=21.15  ; 5 kOhm
 xrsn SNSN scm VSS sky130_fd_pr__res_high_po w=1.41 l=21.15
-xmct tc IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8  ; 80 uA
-xmc1 VDDA scm tc VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; twice a half, so the pair is balanced at VCM
-xmc2 ca VCM tc VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; long, the split between the halves turns supply ripple into a differential error
-xmc3 cb VCM tc VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmct tc IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; 80 uA in eight units, as the tail
+xmctu1 tc IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmctu2 tc IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmctu3 tc IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmctu4 tc IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmctu5 tc IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmctu6 tc IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmctu7 tc IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmc1 VDDA scm tc VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; twice a half, so the pair is balanced at VCM
+xmc2 ca VCM tc VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; large area, their split turns supply ripple into a differential error
+xmc3 cb VCM tc VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmcca xa vcn ca VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; same density as the main cascode
 xmccb xb vcn cb VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
@@ -73,7 +103,7 @@ xrzb zb OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3.5
 
 .ends ota1
 
-.subckt integrator1 INP INN VGP VGN OP ON FP FN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 RST VCM IB IDACP IDACN VDDA VSS
+.subckt integrator1 INP INN VGP VGN OP ON FP FN Y2P Y2N SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 RST VCM IB IDACP IDACN REFX REFY VDDA VSS rg_l=880.95
 
 * input resistors in thirds, 10 squares each, with an anti-alias capacitor across each inner
 * pair of nodes: two poles near 3.6 and 9 MHz, so a 0 dBFS blocker at 9 MHz reaches the loop
@@ -86,6 +116,13 @@ xrinn2 inan inbn VSS sky130_fd_pr__res_high_po w=1.41 l=14.1
 xrinn3 inbn VGN VSS sky130_fd_pr__res_high_po w=1.41 l=14.1
 xcina inap inan sky130_fd_pr__cap_mim_m3_1 w=62.85 l=62.85  ; 7.9 pF
 xcinb inbp inbn sky130_fd_pr__cap_mim_m3_1 w=62.85 l=62.85  ; 7.9 pF
+
+* DAC reference resistor, drawn in one line with the input resistors so that R_ref/R_in holds
+* across the die. The bias loops must sense REFX and REFY here, at its heads.
+xrref REFX REFY VSS reference_resistor
+
+* resonator feedback from y2, so the virtual grounds stay inside the core
+xrg Y2P Y2N VGP VGN VSS resonator_resistor rg_l={rg_l}
 
 * opamp, OP falls when VGP rises
 xota VGP VGN ON OP FN FP VCM IB VDDA VSS ota1
@@ -199,7 +236,7 @@ xmrnc IDACN vbnc rn1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=
 
 * cascode gates, 0.38 V across the source unit and 0.47 V across the sink unit
 * The PMOS generator hangs from VDDA, so the cascode gate and the source device's drain
-* move with the supply. Its resistor tracks R_ref in the bias cell, so the drop is fixed.
+* move with the supply. Its resistor tracks R_ref, so the drop is fixed.
 xmgps gp1 IDACN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; unit copy
 xmgpd gp1 gp1 gp2 VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; cascode replica
 xrgp VDDA gp2 VDDA sky130_fd_pr__res_high_po w=0.35 l=84  ; 84 kOhm, over an n-well at VDDA
@@ -207,22 +244,24 @@ xmgns gn1 IDACP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=32 l=12 ad=9.28 as=9.28 
 xmgnd gn1 gn1 gn2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode replica
 xrgn gn2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=105  ; 105 kOhm, 0.47 V across the sink unit
 
-* gate filters, 16 kHz on the gates and 64 kHz on the cascode gates
+* gate filters, 500 kOhm into 40 pF (vbp), 20 pF (vbn, vbpc) and 5 pF (vbnc)
 * Every PMOS line is filtered to VDDA and every NMOS line to VSS, so each line follows
 * the rail its devices sit on.
 xrfp IDACP vbp VDDA sky130_fd_pr__res_high_po w=0.35 l=498  ; 500 kOhm, over an n-well at VDDA
-xcfp VDDA vbp sky130_fd_pr__cap_mim_m3_1 w=100 l=100  ; 20 pF
+xcfp VDDA vbp sky130_fd_pr__cap_mim_m3_1 w=100 l=100  ; 40 pF in two parts, for less supply ripple on the line at 500 kHz
+xcfpb VDDA vbp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xrfn IDACN vbn VSS sky130_fd_pr__res_high_po w=0.35 l=498  ; 500 kOhm
 xcfn vbn VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100  ; 20 pF
 xrfpc gp1 vbpc VDDA sky130_fd_pr__res_high_po w=0.35 l=498  ; 500 kOhm, over an n-well at VDDA
-xcfpc VDDA vbpc sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF
+xcfpc VDDA vbpc sky130_fd_pr__cap_mim_m3_1 w=100 l=100  ; 20 pF, so the cascodes' gate capacitance cannot pull the line toward their sources
 xrfnc gn1 vbnc VSS sky130_fd_pr__res_high_po w=0.35 l=498  ; 500 kOhm
 xcfnc vbnc VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF
 
 * filter bypass while RST is asserted
-* The filters take about 60 us to settle from power-up. Shorted during reset, the lines
-* follow the references at once and have settled when RST_N goes high. The lines sit
-* mid-supply, so each PMOS switch has its well on the line, away from the body effect.
+* The filters have time constants of up to 20 us and would take about 100 us to settle.
+* Shorted during reset, the lines follow the references at once and have settled when
+* RST_N goes high. The lines sit mid-supply, so each PMOS switch has its well on the line,
+* away from the body effect.
 xmbpp IDACP rstb vbp vbp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbpn IDACP RST vbp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbpcp gp1 rstb vbpc vbpc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

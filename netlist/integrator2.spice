@@ -1,4 +1,4 @@
-* HAWCEN second integrator, opamp-RC with trimmed C2 bank and resonator resistors
+* HAWCEN second integrator, opamp-RC with trimmed C2 bank
 
 * Two-stage Miller opamp, folded-cascode first stage and NMOS output drivers.
 * The CMFB senses FP/FN, so a cut between OP and FP opens both loops.
@@ -68,15 +68,11 @@ xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xp Y A VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends int2_inv
 
-.subckt integrator2 INP INN VGP VGN OP ON FP FN RGP RGN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 RST VCM IB VDDA VSS rg_l=863.45
+.subckt integrator2 INP INN VGP VGN OP ON FP FN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 RST VCM IB VDDA VSS
 
 * input resistors
 xr2p INP VGP VSS sky130_fd_pr__res_high_po_0p69 l=104.88 $ 152 squares, 50k
 xr2n INN VGN VSS sky130_fd_pr__res_high_po_0p69 l=104.88
-
-* resonator feedback into the first integrator
-xrgp FN RGP VSS sky130_fd_pr__res_high_po_0p35 l={rg_l} $ 2467 squares at the default, 860k
-xrgn FP RGN VSS sky130_fd_pr__res_high_po_0p35 l={rg_l}
 
 * opamp
 xota VGP VGN OP ON FP FN VCM IB VDDA VSS int2_ota

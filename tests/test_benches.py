@@ -77,6 +77,14 @@ def test_trim_nets():
             mod.trim_nets(code, "hil")
 
 
+def test_trim_sources():
+    lines = mod.trim_sources(6, 1.8).splitlines()
+    assert lines == ["vtrim0 trim0 0 0", "vtrim1 trim1 0 1.8", "vtrim2 trim2 0 1.8",
+                     "vtrim3 trim3 0 0", "vtrim4 trim4 0 0", "vtrim5 trim5 0 0"]
+    with pytest.raises(mod.BenchError):
+        mod.trim_sources(64, 1.8)
+
+
 def test_printed_figures():
     text = ("pm_diff_deg = 104.6\n"
             "dm_fc               =  4.659e+07\n"
@@ -85,3 +93,13 @@ def test_printed_figures():
             "pm_diff_deg = 98.2\n"
             "pm_cmfb_deg = nan\n")
     assert mod.printed_figures(text) == {"pm_diff_deg": "98.2"}
+
+
+def test_drawn_resonator_length_follows_the_centering():
+    # the layout draws R_g at centering.spice's rg_l and LVS compares it with these defaults
+    import re
+    generated = float(mod.centering_parameters()["rg_l"])
+    for cell in ("integrator1", "resonator_resistor"):
+        text = (mod.ROOT / "netlist" / f"{cell}.spice").read_text()
+        header = re.search(rf"^\.subckt {cell}\b.*$", text, re.M).group(0)
+        assert float(re.search(r"rg_l=([0-9.]+)", header).group(1)) == generated, cell

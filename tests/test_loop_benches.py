@@ -24,11 +24,11 @@ def signoff_env(tmp_path, monkeypatch):
 def test_loop1_deck_drives_the_code_and_takes_the_given_netlist(signoff_env):
     text = loop1.deck(signoff_env, 25)
     dut = re.search(r"^xdut .*$", text, re.M).group(0).split()
-    # SEL0..SEL6, SELB0..SELB6, TRIM0..TRIM5, RST follow the eight signal pins
-    assert dut[9:16] == ["hil"] * 4 + ["0"] * 3
-    assert dut[16:23] == ["0"] * 4 + ["hil"] * 3
-    assert dut[23:29] == ["hil", "0", "0", "hil", "hil", "0"]
-    assert dut[29] == "0"
+    # SEL0..SEL6, SELB0..SELB6, TRIM0..TRIM5, RST follow the ten signal pins
+    assert dut[11:18] == ["hil"] * 4 + ["0"] * 3
+    assert dut[18:25] == ["0"] * 4 + ["hil"] * 3
+    assert dut[25:31] == ["hil", "0", "0", "hil", "hil", "0"]
+    assert dut[31] == "0"
     assert f".include {signoff_env['SIGNOFF_NETLIST']}" in text
     assert "netlist/integrator1.spice" not in text
     assert "netlist/bias.spice" in text and "netlist/quantizer.spice" in text
@@ -38,7 +38,8 @@ def test_loop2_deck_drives_the_code(signoff_env):
     text = loop2.deck(signoff_env, 6)
     trims = dict(re.findall(r"^vtrim(\d) trim\d 0 (\S+)$", text, re.M))
     assert trims == {"0": "0", "1": "{vdd}", "2": "{vdd}", "3": "0", "4": "0", "5": "0"}
-    assert re.search(r"^xbias refp refn ibol ib ibq idacp idacn vddb vss bias$", text, re.M)
+    assert re.search(r"^xbias refp refn ibol ib ibq idacp idacn refx refy vddb vss bias$", text, re.M)
+    assert re.search(r"^xrref refx refy vss reference_resistor$", text, re.M)
     assert "netlist/integrator2.spice" in text
     with pytest.raises(mod.BenchError):
         loop2.deck(signoff_env, 64)

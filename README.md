@@ -39,7 +39,7 @@ schematic. Limits are the specification's; "model" marks a figure of the Python 
 | tone gain error (tone_gain) | ≤ 3 % | 0.21 | 2.44 | 3.05 | 2.19 | transistors, tone bench; unmet at ss_hot, see `signoff/pending` |
 | power while converting (power) | ≤ 7.5 mW | 3.34 | 2.22 | 2.95 | 4.96 | transistors, tone bench; the logic in d_cosim draws none (not yet estimated) |
 | supply rejection at 500 kHz, worst of 10 samples (psrr) | ≥ 46 dB | 50.1 | 45.6 | 45.3 | 52.0 (9 samples) | schematic, psrr bench with the bias cell; unmet, see `signoff/pending` |
-| phase margin, first opamp, differential (pm_diff) | ≥ 55° | 107.0 | 119.9 | 118.0 | 95.2 | schematic, loop1 at the corner's trim code (`signoff sim`, after the CI run); 108.9, 120.9, 119.6 and 97.4 extracted (`signoff run signoff/integrator1.toml`, reworked wiring) |
+| phase margin, first opamp, differential (pm_diff) | ≥ 55° | 107.0 | 119.9 | 118.0 | 95.2 | schematic, loop1 at the corner's trim code (`signoff sim`, after the CI run); 109.9, 121.9, 121.3 and 98.4 extracted (`signoff run signoff/integrator1.toml`, with R_ref and R_g in the core) |
 | phase margin, first opamp, common mode (pm_cmfb) | ≥ 50° | 72.6 | 75.3 | 74.7 | 70.1 | schematic, loop1 at the corner's trim code (`signoff sim`, after the CI run) |
 | phase margin, second opamp (pm2_diff, pm2_cmfb) | ≥ 55°, ≥ 50° | 86.2, 75.1 | 88.3, 78.8 | 88.0, 76.8 | 83.5, 71.1 | schematic, loop2 with the bias cell (`signoff sim`, after the CI run) |
 | DAC reference loop margin (reference_pm) | ≥ 50° | 66.8 | 69.5 | 69.1 | 65.8 | schematic, reference |

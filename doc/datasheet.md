@@ -31,14 +31,18 @@ The input is summed with the DAC current at the first integrator's virtual groun
 R_in, which is split into three 3.5 kΩ parts with a 7.9 pF capacitor across each inner pair of
 nodes. The two poles take 13 dB off a 9 MHz input and 0.5 dB off the band edge at typical. The first integrator (OTA1: telescopic
 first stage, Miller output stage, replica CMFB sensing the feedback side) drives the second
-(OTA2: folded cascode) and, crossed, the passive summing node. R_g from the second integrator
-back to the first places the NTF zeros in band. The ELD path is seven resistors a side driven
+(OTA2: folded cascode) and, crossed, the passive summing node. R_g from the second integrator's
+outputs back to the first virtual grounds places the NTF zeros in band; it is drawn in the first
+integrator, so the long route between the two carries y2. The ELD path is seven resistors a side driven
 rail to rail from VDDA. The comparators decide on the rising clock edge, the logic (in d_cosim)
 counts the code and rotates the DAC elements, and negative-edge flip-flops made of kit
 transistors retime the selects, so the DAC and the ELD path switch half a period after the
-decision.
+decision. Each flip-flop has matched paths for D and its complement and ends in cross-coupled
+NOR gates, so both switches of a DAC cell conduct through every transition, in either
+direction. The DAC full scale is set by R_ref, eight of R_in's units drawn in one line with
+R_in in the first integrator, so the signal gain R_ref/R_in holds over the resistor corners.
 
-The loop's NTF has optimised zeros and an out-of-band gain of 1.90, chosen by the centering as
+The loop's NTF has optimised zeros and an out-of-band gain of 1.85, chosen by the centering as
 the lowest J + 3Q among the NTFs whose continuous quantizer input stays under 90 % of the ladder
 and whose integrators stay within 0.6 V differential at -3 dBFS at every corner (model).
 
@@ -49,7 +53,7 @@ generated table (netlist/trim_table.csv, from `make centering`) is:
 
 | corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| code | 25 | 6 | 2 | 55 |
+| code | 27 | 7 | 2 | 59 |
 
 ## Plots
 

@@ -50,7 +50,7 @@ Before the change the preamp reached 244, 205, 191 and 298 MHz with 0.78, 0.88, 
 
 The signal input now loads the summing node with 25.1 fF at balance (AC run of the input current, clock low, tt), 29.8 fF at -200 mV and 22.1 fF at +200 mV. The seven comparators sum to 176 fF at zero input, 156 to 208 fF at ±200 mV and 144 to 240 fF at ±300 mV. Before, it was 16.5 fF at balance and 115 fF for seven. With the reference at the outer threshold, the small-signal gain at ±300 mV is still 1.27 to 1.32 (tt) and 0.82 to 1.43 (ss_cold), against 1.86 and 2.02 at the threshold, so the pair is not fully steered inside the range.
 
-The larger reference pair kicks the taps harder. In the quantizer check at tt (ramp of ±250 mV) the outer reference difference moved by 2.95 mV peak to peak right after the edges (0.82 mV before), but at the decision instants it stayed within 0.034 mV over the whole ramp (0.004 mV before), so the kick settles within a period. The same run gave 455 uA for the quantizer (444 uA before), all seven thresholds 0.56 mV off their ideal values as before (the ramp moves 3.1 mV a period), and no bubbles. The differential kick on the summing node at decision grew from 5.5 to 10.0 mV.
+The larger reference pair kicks the taps harder. In a quantizer check at tt (ramp of ±250 mV, a deck with an ideal 10 uA bias that has since been removed; the model bench's threshold ramp now runs on the bias cell) the outer reference difference moved by 2.95 mV peak to peak right after the edges (0.82 mV before), but at the decision instants it stayed within 0.034 mV over the whole ramp (0.004 mV before), so the kick settles within a period. The same run gave 455 uA for the quantizer (444 uA before), all seven thresholds 0.56 mV off their ideal values as before (the ramp moves 3.1 mV a period), and no bubbles. The differential kick on the summing node at decision grew from 5.5 to 10.0 mV.
 
 ## Why sizing stops near 3.5 mV
 

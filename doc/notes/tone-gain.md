@@ -11,3 +11,7 @@ We also tried R_ref as a 1.41 um strip like R_in, so that the ratio would not de
 The bench fits a sine to one period (256 codes) of the output. A plain second-order loop with a 3-bit quantizer, run in a scratch script at 200 phases of a -3 dBFS tone at 1/256 of the clock, read its own gain with 0.80 % rms error (2.5 % at worst) through a least-squares fit with equal weights, because the record's flat window lets the shaped noise above the band leak into the fitted amplitude. The same fit with each point weighted by a Hann window over the record read 0.013 % rms (0.12 % at worst). The tone bench now fits the output codes through the window (`measure.sine.fit(..., window=True)`, with a unit test on such a loop); the input, a clean sine on the simulator's own time points, keeps the flat fit.
 
 On this design the change is small. The four tone runs with KLU and a 1 ns step limit (`signoff sim signoff/hawcen.toml tone`, schematic) read 0.214, 2.448, 3.053 and 2.149 % at tt, ss_cold, ss_hot and ff_hot with the flat fit, the same as the whole run at commit 8265d06, and 0.239, 2.426, 3.086 and 2.188 % from the same records with the window. So the 3 % miss at ss_hot is the design's own, not the fit's.
+
+## R_ref from R_in's unit
+
+The rest of the error at the slow corners was the ratio of the two resistor strips, which moved by 2 to 3 % over the resistor corners. R_ref is now eight of R_in's units, drawn in one line with R_in in the first integrator (reference-resistor-unit.md), and the tone runs read 0.29, 1.22, 0.88 and 0.45 % at tt, ss_cold, ss_hot and ff_hot. The centering's own designed gain now fits its 16 model periods through the same Hann window as the bench.

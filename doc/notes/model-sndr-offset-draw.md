@@ -1,0 +1,19 @@
+# Model SNDR: one comparator draw at ss_cold
+
+## What failed
+After R_ref moved into the first integrator, the first opamp got its unit tails and the DAC its stiffer gate lines, the model bench read 63.1 dB in sample 5 at ss_cold, against the 64 dB of the sndr row (`signoff sim signoff/hawcen.toml model --corner ss_cold --samples 10`, on a scratch clone of the design as it now stands). The other nine samples read 66.5 to 68.9 dB. In the whole run at commit 8265d06 the worst sample of the 40 read 65.4 dB, also ss_cold sample 5.
+
+## Cause
+The sample's own threshold ramp puts its seven thresholds at:
+
+| comparator | d0 | d1 | d2 | d3 | d4 | d5 | d6 |
+|---|---|---|---|---|---|---|---|
+| threshold (mV) | -192.9 | -124.4 | -68.4 | 6.6 | 71.1 | 125.6 | 185.6 |
+| ideal (mV) | -187.5 | -125.0 | -62.5 | 0.0 | 62.5 | 125.0 | 187.5 |
+
+The three thresholds beside mid-scale are 5.9, 6.6 and 8.6 mV off, so the steps there are 75.0, 64.5 and 54.5 mV wide against 62.5 mV. The quantizer is then bent near mid-scale, where a -3 dBFS tone spends most of its time, and its third harmonic falls near the band edge, where the NTF is weakest. This is the case that the third review found (doc/design_review.rst, case 2). Sample 6 has a larger single error (11.1 mV) but spread over outer steps, and reads 66.5 dB.
+
+Sample 5 is most likely not the draw that read 65.4 dB before. An added device changes the order of the mismatch draws (bias-supply-rejection.md), and the threshold deck now holds R_ref's eight units in a subcircuit of their own and the bias cell without them. The comparators themselves did not change, and their threshold sigma stays 3.2 to 4.2 mV at ss_cold over these ten samples.
+
+## Where it stands
+Not fixed. The row is listed in signoff/pending with this figure. The margin against comparator offset is thin: a median near 67.5 dB and one draw in ten below 64 dB. Sizing for offset stopped at the comparator's input-capacitance budget (comparator-offset.md), and the centering chose an out-of-band gain of 1.85, because 1.90 took the quantizer input to 106 % in the model once R_ref tracked R_in. A per-comparator offset trim, with its search and the model fed the trimmed thresholds, is the lever left.
