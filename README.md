@@ -23,74 +23,64 @@ code differs between corners.
 ## Results
 
 The figures below come from the whole `signoff run signoff/hawcen.toml` of one `.ci/run` on a
-clean clone of commit 8265d06, on the schematic netlists with estimated junction areas and wire
-loads (the first integrator's now only at its ports, in the top level, because its layout
-exists), except where the source column names another run. The first integrator is laid out
-(first cut, `make layout`), and `signoff run signoff/integrator1.toml` judges its DRC, LVS,
-extraction and phase margin on the extracted netlist; the whole modulator still simulates its
-schematic. Limits are the specification's; "model" marks a figure of the Python model.
+clean clone of commit 9af5ef0, on the schematic netlists with estimated junction areas and wire
+loads (the first integrator's only at its ports, in the top level, because its layout exists).
+The first integrator is laid out (`make layout`), and `signoff run signoff/integrator1.toml`
+judges its DRC, LVS, extraction and phase margin on the extracted netlist; the whole modulator
+still simulates its schematic. Limits are the specification's; "model" marks a figure of the
+Python model.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| SNDR with every impairment, worst of 10 samples (sndr) | ≥ 64 dB | 66.0 | 65.5 | 65.7 | 66.1 | model, each sample's own thresholds, DAC units and supply coupling; medians 67.5 to 68.3 dB |
-| SNDR, -3 dBFS, whole modulator (sndr_transistors) | ≥ 66 dB | 51.8 | | | | transistors, spectrum bench; unmet, see `signoff/pending` and below |
-| continuous quantizer-input peak, -3 dBFS (quantizer_range) | ≤ 100 % | 81.0 | 73.5 | 72.5 | 89.8 | transistors, tone bench |
-| longest full-scale run (full_scale_run) | ≤ 4 | 0 | 0 | 0 | 1 | transistors, tone bench |
-| tone gain error (tone_gain) | ≤ 3 % | 0.21 | 2.44 | 3.05 | 2.19 | transistors, tone bench; unmet at ss_hot, see `signoff/pending` |
-| power while converting (power) | ≤ 7.5 mW | 3.34 | 2.22 | 2.95 | 4.96 | transistors, tone bench; the logic in d_cosim draws none (not yet estimated) |
-| supply rejection at 500 kHz, worst of 10 samples (psrr) | ≥ 46 dB | 50.1 | 45.6 | 45.3 | 52.0 (9 samples) | schematic, psrr bench with the bias cell; unmet, see `signoff/pending` |
-| phase margin, first opamp, differential (pm_diff) | ≥ 55° | 107.0 | 119.9 | 118.0 | 95.2 | schematic, loop1 at the corner's trim code (`signoff sim`, after the CI run); 109.9, 121.9, 121.3 and 98.4 extracted (`signoff run signoff/integrator1.toml`, with R_ref and R_g in the core) |
-| phase margin, first opamp, common mode (pm_cmfb) | ≥ 50° | 72.6 | 75.3 | 74.7 | 70.1 | schematic, loop1 at the corner's trim code (`signoff sim`, after the CI run) |
-| phase margin, second opamp (pm2_diff, pm2_cmfb) | ≥ 55°, ≥ 50° | 86.2, 75.1 | 88.3, 78.8 | 88.0, 76.8 | 83.5, 71.1 | schematic, loop2 with the bias cell (`signoff sim`, after the CI run) |
-| DAC reference loop margin (reference_pm) | ≥ 50° | 66.8 | 69.5 | 69.1 | 65.8 | schematic, reference |
-| bias start-up with its real loads (startup) | ≤ 50 µs | 18.6 | 20.0 | 8.1 | 4.4 | schematic, startup; RST_N held low for 20 µs |
-| comparator delay, 10 mV (comparator_delay) | ≤ 2 ns | | 0.76 | 1.09 | | schematic, comparator with the bias cell (`signoff sim`, after the CI run) |
-| comparator offset sigma, 30 samples (comparator_offset) | ≤ 20 mV | 2.97 | | | | schematic, offset with the bias cell (`signoff sim`, after the CI run) |
+| SNDR with every impairment, worst of 10 samples (sndr) | ≥ 64 dB | 63.5 | 63.1 | 64.3 | 63.1 | model, each sample's own thresholds, DAC units and supply coupling; unmet in sample 5, see `signoff/pending`; medians 67.5 to 68.1 dB |
+| SNDR, -3 dBFS, whole modulator (sndr_transistors) | ≥ 66 dB | 67.3 | | | | transistors, spectrum bench, with the front end's noise from .noise |
+| continuous quantizer-input peak, -3 dBFS (quantizer_range) | ≤ 100 % | 85.3 | 78.1 | 80.4 | 71.9 | transistors, tone bench |
+| longest full-scale run (full_scale_run) | ≤ 4 | 0 | 0 | 0 | 0 | transistors, tone bench |
+| tone gain error (tone_gain) | ≤ 3 % | 0.29 | 1.22 | 0.88 | 0.45 | transistors, tone bench |
+| power while converting (power) | ≤ 7.5 mW | 3.48 | 2.31 | 3.07 | 5.17 | transistors, tone bench; the logic in d_cosim draws none (not yet estimated) |
+| supply rejection at 500 kHz, worst of 10 samples (psrr) | ≥ 46 dB | 53.8 | 49.4 | 49.7 | 54.1 | schematic, psrr bench with the bias cell |
+| phase margin, first opamp, differential (pm_diff) | ≥ 55° | 106.4 | 119.2 | 118.0 | 94.6 | schematic, loop1 at the corner's trim code; 109.8, 121.8, 121.2 and 98.3 extracted (`signoff run signoff/integrator1.toml` of the same CI run) |
+| phase margin, first opamp, common mode (pm_cmfb) | ≥ 50° | 67.2 | 69.1 | 69.5 | 65.1 | schematic, loop1 at the corner's trim code |
+| phase margin, second opamp (pm2_diff, pm2_cmfb) | ≥ 55°, ≥ 50° | 86.1, 75.1 | 88.3, 78.8 | 88.0, 76.8 | 83.4, 71.1 | schematic, loop2 with the bias cell |
+| DAC reference loop margin (reference_pm) | ≥ 50° | 68.0 | 71.0 | 70.6 | 66.8 | schematic, reference |
+| bias start-up with its real loads (startup) | ≤ 50 µs | 9.1 | 20.0 | 11.6 | 8.1 | schematic, startup; RST_N held low for 20 µs |
+| comparator delay, 10 mV (comparator_delay) | ≤ 2 ns | | 0.76 | 1.09 | | schematic, comparator with the bias cell |
+| comparator offset sigma, 30 samples (comparator_offset) | ≤ 20 mV | 3.56 | | | | schematic, offset with the bias cell |
 | jitter code against its closed form and the cited figures | ≤ 5 %, ≤ 10 % | 0.29, 0.32, 0.10 | | | | model, jitter bench |
 
 The project's own rows: the smallest vds - vdsat of the first opamp's signal path over a 0.6 V
-differential output swing is 88, 66, 92 and 108 mV at the four corners, and of the DAC's unit
-and cascode devices 152, 198, 143 and 99 mV (headroom, limit 50 mV). With the input cut at
-ss_cold and ff_hot the virtual-ground common mode stays within 18 and 26 mV of 0.9 V, the output
-common mode within 4 and 10 mV, the input pair's current within 3.3 and 7.1 % and IB1 within
-0.3 and 0.2 % (input_cut). A 0 dBFS tone at 250 kHz peaks the quantizer input at 95.4 % with runs of at most two
-full-scale codes (tone_full, tt), and a 0 dBFS tone at 9 MHz peaks it at 78.8 % with no
-full-scale run (blocker, tt), where it read 140.5 % before the input filter got its second pole.
+differential output swing is 79, 53, 80 and 106 mV at the four corners, and of the DAC's unit and
+cascode devices 148, 191, 134 and 102 mV (headroom, limit 50 mV). With the input cut at ss_cold and
+ff_hot the virtual-ground common mode stays within 18 and 25 mV of 0.9 V, the output common
+mode within 7 and 10 mV, the input pair's current within 3.2 and 7.1 % and IB1 within
+0.3 and 0.2 % (input_cut). A 0 dBFS tone at 250 kHz peaks the quantizer input at
+97.2 % with runs of at most two full-scale codes (tone_full, tt), and a
+0 dBFS tone at 9 MHz peaks it at 62.7 % with no full-scale run (blocker, tt).
 
-The spectrum run (sndr_transistors) reads 51.8 dB at tt, where the design at commit 4ed4d7d read
-70.4 dB and the model gives 66.0 to 68.4 dB over its 10 samples. The figure is set by a second
-harmonic at -52 dBc, which comes with the top level's estimated wire loads: without them the same
-run reads 65.9 dB with the second harmonic at -79 dBc, while swapping back the comparator, the
-first integrator, the bias cell or the centering one at a time leaves 52.1 to 53.1 dB. The
-likely path: the retiming flip-flop makes QB with one inverter and Q with two, so on one
-direction of transition both switches of a DAC cell are off for a moment, and the loads widen
-it. A trial flip-flop with matched Q and QB paths reads 65.6 dB with the loads kept, and the second harmonic at -73 dBc,
-but once the centering is fitted again it reads 63.1 dB and moves the tone gain to 4.9 to 7.5 %
-at three corners. The same flip-flop ending in cross-coupled NOR gates, so that both select
-lines are low through each transition, keeps the tone gain at 0.8 to 3.6 %; its spectrum is the
-next run to read (`doc/notes/spectrum-sndr.md`). The row is listed in `signoff/pending`.
+The spectrum run (sndr_transistors) reads 67.3 dB at tt (68.3 dB from the transient
+alone). With the earlier retiming flip-flop, whose QB came from one inverter and Q from two, it
+read 51.8 dB, set by a second harmonic at -52 dBc that came with the top level's estimated wire
+loads on the select lines. Each flip-flop now has matched paths for D and its complement and
+ends in cross-coupled NOR gates, so both switches of a DAC cell conduct through every transition
+in either direction, and the second harmonic is at -81 dBc. The figure moves by 1 to 3 dB with
+small changes of the loop (`doc/notes/spectrum-sndr.md`), so the margin is thin.
 
-The loop1 bench took the bias cell and the ladder's VCM after that CI run, in place of ideal
-bias currents and a 0.9 V source through 60 kΩ. The common-mode margin rose from 56 to 57
-degrees to 70 to 75 degrees. Which of the two differences moves it was not traced; the likely
-one is VCM, which the ladder tap's capacitor holds still at high frequency where the 60 kΩ source
-did not. The table gives the new figures.
+The model's SNDR misses 64 dB in one mismatch sample (sample 5, the same draw at every corner),
+whose middle comparator thresholds sit 6 to 9 mV off so that the steps beside mid-scale are
+uneven. The other 36 samples read 66.5 to 69.2 dB. Devices added to the netlists moved the order
+of the mismatch draws, so this is another draw than the one that passed before; the margin
+against comparator offset is thin (`doc/notes/model-sndr-offset-draw.md`).
 
-After that, loop2, comparator and offset took the bias cell as well, and loop1 and loop2 became
-command benches that hold the corner's trim code from `netlist/trim_table.csv` in place of code
-32. The comparator now gets 6.9 µA at ss_cold and 14.1 µA at ff_hot from the bias cell and the
-quantizer's mirror, and its delay at ss_cold fell from 1.14 to 0.76 ns. The before and after
-figures are in `doc/notes/bench-bias-feeds.md`, and the table gives the new ones.
-
-The stretch rows are missed: SNDR 70 dB (model, 65.5 to 69.0 dB over the 40 samples) and supply
-rejection 55 dB (schematic).
+The stretch rows are missed: SNDR 70 dB (model) and supply rejection 55 dB (schematic).
 
 The crossed corners (sf and fs at both temperatures and supplies, ss at -40 C with low
 resistors and capacitors, ff at 85 C and 1.62 V, tt with split resistors and capacitors) are
 run by `make crossings`, outside CI, and recorded in `doc/records/crossings.md`. Its misses
-(supply rejection at the hot 1.62 V crossings, 47.9 mV of headroom on one cascode at fs, 85 C,
-1.98 V, and the trim range's end at ss, -40 C with low resistors and capacitors) are listed in
-`signoff/pending`.
+(supply rejection at fs and ff at 85 C and 1.62 V, 47.9 mV of headroom on one cascode at fs,
+85 C, 1.98 V, and the trim range's end at ss, -40 C with low resistors and capacitors) are
+listed in `signoff/pending`. The record predates the changes of commit 92984e4; the supply
+rejection at the three hot 1.62 V crossings and the trim codes there were run again alone
+(`doc/notes/bias-supply-rejection.md`, `doc/notes/reference-resistor-unit.md`).
 
 ## Using it
 
@@ -166,3 +156,11 @@ time. signoff starts the benches in the order of the locked rows: the model benc
 then set the end at minute 83, while the tone runs (1186 to 1317 s) had ended at minute 43. The
 30 minutes that CI aims at need a shorter spectrum record or a cheaper one, and a cheaper model
 bench.
+
+The `.ci/run` on a clean clone of commit 9af5ef0, with an empty HOME, took 110 minutes here with
+up to six other simulations beside it for its first hour, and ended with exit code 1 for one
+reason only: the spectrum row met its limit while `signoff/pending` still listed it, and the row
+has since been taken out. The flip-flop with NOR outputs made the whole-modulator runs dearer:
+the spectrum run took 4671 s of CPU (4.0 s a period) and started at minute 31, after the model
+bench's samples. That is close to CI's 120 minutes, so the spectrum record's cost is the first
+thing to cut.

@@ -66,55 +66,53 @@ one period of a -3 dBFS, 250 kHz tone, from reset (bench tone, tt, schematic).
 
 The output spectrum of the spectrum run at typical: 1024 samples of the output code, Hann
 window, -3 dBFS at 312.5 kHz (bench spectrum, tt, schematic). The dashed line is the band edge.
-The tone plot comes from the tone run of the CI run at commit 8265d06 (`python3 -m
-benches.plot_tone` on its run folder). The spectrum plot comes from a spectrum run of the
-present design with KLU and a 1 ns step limit (`signoff sim signoff/hawcen.toml spectrum
---corner tt` at commit faf7fa5, then `python3 -m benches.plot_tone spectrum` on its run
-folder). It reads 51.8 dB, and the second harmonic at 625 kHz, -52 dBc, is what sets that
-figure (see below).
+The two plots come from the tone and spectrum runs of the CI run at commit 9af5ef0 (`python3 -m
+benches.plot_tone` and `python3 -m benches.plot_tone spectrum` on their run folders). The
+spectrum reads 67.3 dB with the front end's noise.
 
 ![First integrator layout](plots/integrator1_layout.png)
 
-The first-cut layout of the first integrator, 775 by 478 µm (`make layout`). Devices stand in
-six rows, and each terminal goes to a horizontal track of its net. The virtual grounds and the
-feedback nodes have tracks of their own below the two lowest rows, and their two rows are joined
-in the middle of the input pair. Other nets shared between rows are joined at the edges. It
-passes Magic's and KLayout's DRC and matches the schematic in netgen (`signoff run
-signoff/integrator1.toml`).
+The layout of the first integrator, 967 by 523 µm (`make layout`). Devices stand in six rows,
+and each terminal goes to a horizontal track of its net. Row 0 holds the opamp's unit tails and
+load bias in one line, the line of R_in and R_ref, the input pair and the C1 bank's mirrored
+halves; row 1 the DAC switches and R_g's segments. The virtual grounds and the feedback nodes
+have tracks of their own below the two lowest rows, and their two rows are joined in the middle
+of the input pair. Other nets shared between rows are joined at the edges. It passes Magic's and
+KLayout's DRC and matches the schematic in netgen (`signoff run signoff/integrator1.toml`).
 
 ## Performance
 
-Figures from the whole `signoff run signoff/hawcen.toml` of the CI run at commit 8265d06
+Figures from the whole `signoff run signoff/hawcen.toml` of the CI run at commit 9af5ef0
 (schematic netlists, transistors unless marked model).
 
 | parameter | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| SNDR at -3 dBFS, model with jitter, each sample's thresholds, DAC units and supply coupling, worst of 10 | 66.0 dB | 65.5 dB | 65.7 dB | 66.1 dB | ≥ 64 dB |
-| SNDR at -3 dBFS, whole modulator on transistors (spectrum) | 51.8 dB | | | | ≥ 66 dB (unmet) |
-| front-end noise in 1 MHz, input-referred, .noise with flicker | 49.4 to 50.3 µV | 51.4 to 52.7 µV | 57.4 to 58.4 µV | 46.8 to 47.6 µV | |
-| quantizer-input peak at -3 dBFS, continuous | 81.0 % | 73.5 % | 72.5 % | 89.8 % | ≤ 100 % |
-| gain error at 250 kHz | 0.21 % | 2.44 % | 3.05 % | 2.19 % | ≤ 3 % (unmet at ss_hot) |
-| power | 3.34 mW | 2.22 mW | 2.95 mW | 4.96 mW | ≤ 7.5 mW at tt |
-| supply rejection at 500 kHz, worst of 10 samples | 50.1 dB | 45.6 dB | 45.3 dB | 52.0 dB (9 samples) | ≥ 46 dB (unmet) |
+| SNDR at -3 dBFS, model with jitter, each sample's thresholds, DAC units and supply coupling, worst of 10 | 63.5 dB | 63.1 dB | 64.3 dB | 63.1 dB | ≥ 64 dB (unmet in one sample) |
+| SNDR at -3 dBFS, whole modulator on transistors (spectrum) | 67.3 dB | | | | ≥ 66 dB |
+| front-end noise in 1 MHz, input-referred, .noise with flicker | 48.3 to 49.6 µV | 49.8 to 51.4 µV | 56.0 to 57.3 µV | 46.2 to 47.3 µV | |
+| quantizer-input peak at -3 dBFS, continuous | 85.3 % | 78.1 % | 80.4 % | 71.9 % | ≤ 100 % |
+| gain error at 250 kHz | 0.29 % | 1.22 % | 0.88 % | 0.45 % | ≤ 3 % |
+| power | 3.48 mW | 2.31 mW | 3.07 mW | 5.17 mW | ≤ 7.5 mW at tt |
+| supply rejection at 500 kHz, worst of 10 samples | 53.8 dB | 49.4 dB | 49.7 dB | 54.1 dB | ≥ 46 dB |
 | reference pin current (each) | 0.78 µA | 0.72 µA | 0.68 µA | 0.87 µA | design target ≤ 1 µA |
-| 0 dBFS at 9 MHz, quantizer-input peak | 78.8 % | | | | project's ≤ 100 % |
+| 0 dBFS at 9 MHz, quantizer-input peak | 62.7 % | | | | project's ≤ 100 % |
 
 The power does not include the DWA logic, which runs inside d_cosim and draws no supply
 current in the simulation; the estimate from the hardened logic will be added with the flow.
-The SNDR of the whole modulator on transistors misses its limit by 14 dB, through a second
-harmonic at -52 dBc that the model, with no wire loads and no direction-dependent DAC error,
-does not show (doc/notes/spectrum-sndr.md).
+The model's SNDR misses 64 dB in one mismatch sample, a comparator draw with uneven steps beside
+mid-scale (doc/notes/model-sndr-offset-draw.md); the other samples read 66.5 to 69.2 dB. The SNDR
+of the whole modulator on transistors meets its limit by 1.3 dB; it moves by 1 to 3 dB with
+small changes of the loop (doc/notes/spectrum-sndr.md).
 
 ## Known limitations
 
-- The supply rejection misses 46 dB in two of ten mismatch samples at ss_hot and one at
-  ss_cold, and further at the hot 1.62 V crossings (doc/records/crossings.md).
-- The gain error at ss_hot is 3.05 %, because R_in and R_ref do not track in their end
-  resistance at the high resistor corner.
-- The SNDR of the whole modulator on transistors is 51.8 dB at tt against 66 dB. A second
-  harmonic at -52 dBc sets it; it comes with the estimated wire loads of the top level, and the
-  retiming flip-flop, whose Q lags QB, is the next step: a trial with matched outputs read
-  65.6 dB but moved the gain by up to 7.5 % (doc/notes/spectrum-sndr.md).
-- The first integrator's layout is a first cut: its virtual grounds carry 164 and 167 fF of
-  wiring, and the whole modulator is still simulated with the schematic.
+- The model's SNDR falls below 64 dB in one of ten comparator mismatch draws; the offset margin
+  is thin, and a per-comparator offset trim is not built.
+- The supply rejection misses 46 dB at fs and ff at 85 C and 1.62 V (44.3 and 43.3 dB), where
+  the DAC's PMOS source half sets it (doc/notes/bias-supply-rejection.md).
+- The SNDR of the whole modulator on transistors (67.3 dB at tt) has 1.3 dB of margin, and
+  it was run at tt only.
+- The first integrator's virtual grounds carry 166 and 174 fF of wiring in its layout, and the
+  whole modulator is still simulated with the schematic. The DAC array is drawn in
+  one-dimensional lines.
 - The logic has not been through the flow.

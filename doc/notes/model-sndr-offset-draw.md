@@ -1,7 +1,7 @@
 # Model SNDR: one comparator draw at ss_cold
 
 ## What failed
-After R_ref moved into the first integrator, the first opamp got its unit tails and the DAC its stiffer gate lines, the model bench read 63.1 dB in sample 5 at ss_cold, against the 64 dB of the sndr row (`signoff sim signoff/hawcen.toml model --corner ss_cold --samples 10`, on a scratch clone of the design as it now stands). The other nine samples read 66.5 to 68.9 dB. In the whole run at commit 8265d06 the worst sample of the 40 read 65.4 dB, also ss_cold sample 5.
+After R_ref moved into the first integrator, the first opamp got its unit tails and the DAC its stiffer gate lines, the model bench read 63.1 dB in sample 5 at ss_cold, against the 64 dB of the sndr row (`signoff sim signoff/hawcen.toml model --corner ss_cold --samples 10`, on a scratch clone of the design as it now stands). The other nine samples read 66.5 to 68.9 dB. The whole signoff run at commit 9af5ef0 gave the same figures at ss_cold, and sample 5 read 63.5 dB at tt, 64.3 dB at ss_hot and 63.1 dB at ff_hot, while the other 36 samples read 66.5 to 69.2 dB. Sample 5 is one mismatch draw at every corner. In the whole run at commit 8265d06 the worst sample of the 40 read 65.4 dB, also ss_cold sample 5.
 
 ## Cause
 The sample's own threshold ramp puts its seven thresholds at:

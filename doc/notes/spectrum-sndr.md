@@ -35,7 +35,23 @@ So the earlier reading of a raised floor was wrong: the figure is set by a secon
 
 An even harmonic in a differential loop needs something that tells the two directions apart. The likely one is the retiming flip-flop: it makes QB with one inverter and Q with two, so on every DAC transition one output leads. All four switches of a DAC cell are PMOS, so when SEL rises both gates are low for a moment (both switches on), and when it falls both are high (both off, and the cascode's drain swings away and then dumps its charge into a virtual ground). The charge error of a transition then depends on its direction, and the number of transitions a period depends on the signal. The 20 fF loads slow the edges and widen that window. A run with a flip-flop whose Q and QB come from two matched paths (D and its complement each through their own master and slave, one inverter at each output), with every wire load kept, read 65.6 dB from the transient (65.0 dB with the front end's noise) and the second harmonic at -73 dBc (same kind of run, scratch clone of commit faf7fa5). That flip-flop is not in the design. It moves the loop delay at tt from 9.31 to 9.19 ns, and with the centering fitted again (R_eld 322175 against 324268 ohm, the trim codes unchanged; `make centering-install` in the scratch clone) the tone runs read a gain error of 4.86, 6.74, 7.54 and 1.96 % at tt, ss_cold, ss_hot and ff_hot (`signoff sim signoff/hawcen.toml tone` there), against 0.24 to 3.09 % with the present flip-flop: the output amplitude at tt fell from 0.520 to 0.496 of full scale for the same input. Why the DAC's gain moves that much with the edges was not traced. With Q and QB crossing at mid-rail, both PMOS switches of a cell are off around every transition in both directions, so the direction no longer matters, but the cascode drains still swing at each one. Its spectrum run after the new centering read 63.1 dB from the transient (62.8 dB with the front end's noise) and the second harmonic at -69 dBc, less than the 65.6 dB before the centering was fitted again.
 
-A second trial keeps the two matched paths and ends them in cross-coupled NOR gates, so that each select line rises only after the other has fallen and both PMOS switches conduct through every transition, either way. The centering fitted to it chose OBG 1.85, with trim codes 28, 8, 4 and 59 and a loop delay of 9.40 ns at tt. Its tone runs read 0.82, 3.58, 3.11 and 2.20 % gain error at tt, ss_cold, ss_hot and ff_hot, close to the present 0.24, 2.43, 3.09 and 2.19 %, with quantizer peaks of 67 to 81 %. Its spectrum run had not finished when this note was written. That flip-flop, judged on the spectrum and on the tone gain together, is the next step. With the loads removed the bench reads 65.9 dB, still short of 66 dB, and the third harmonic (-66 dBc) is then the largest term; it moves with the other swaps (-65.4 to -73.8 dBc), so it is open too.
+A second trial keeps the two matched paths and ends them in cross-coupled NOR gates, so that each select line rises only after the other has fallen and both PMOS switches conduct through every transition, either way. The centering fitted to it chose OBG 1.85, with trim codes 28, 8, 4 and 59 and a loop delay of 9.40 ns at tt. Its tone runs read 0.82, 3.58, 3.11 and 2.20 % gain error at tt, ss_cold, ss_hot and ff_hot, close to the present 0.24, 2.43, 3.09 and 2.19 %, with quantizer peaks of 67 to 81 %. Its spectrum read 63.97 dB from the transient and 63.56 dB with the front end's noise (scratch clone of commit 17a768d with this flip-flop and its centering), with the second harmonic at -71 dBc and the third at -67 dBc. That flip-flop is now in the design (commit 92984e4), together with R_ref as R_in's unit, R_g in the first integrator and the first opamp's supply-rejection changes, and the centering fitted to all of it (OBG 1.85, codes 27, 7, 2 and 59). The tone gain then reads 0.29 to 1.22 %.
+
+## The design as committed
+
+The whole signoff run of the CI run at commit 9af5ef0 reads 68.26 dB from the transient and 67.27 dB with the front end's noise, against the 66 dB limit, with the second harmonic at -81 dBc and the third at -70 dBc. The row is met.
+
+Full spectrum runs at tt (`signoff sim signoff/hawcen.toml spectrum --corner tt` in scratch clones, the whole run last):
+
+| run | SNDR, transient (dB) | with the front end's noise (dB) | second harmonic (dBc) | third (dBc) |
+|---|---|---|---|---|
+| flip-flop with matched paths and NOR outputs alone, its own centering (above) | 63.97 | 63.56 | -71 | -67 |
+| the same with R_ref as R_in's unit, its own centering | 62.57 | 62.27 | -77 | -63 |
+| commit 92984e4 without the 14 select-line wire loads | 71.07 | 69.34 | -77 | -73 |
+| commit 92984e4 with the NOR gates three times as wide, loads kept | 69.28 | 68.06 | -77 | -70 |
+| commit 9af5ef0 (the same design as 92984e4), whole signoff run | 68.26 | 67.27 | -81 | -70 |
+
+The harmonic columns come from a scratch script (Hann window, three bins each), the SNDR columns from the bench. Between the second and the last row the first opamp got its unit tails and larger CMFB pair, the DAC its stiffer gate lines, and R_ref and R_g moved into the first integrator, with the centering fitted again; the third harmonic fell by 7 dB. Which of these moved it was not traced. Note that the figure moves by 1 to 3 dB with changes that leave the block figures almost alone (the matched flip-flop lost 2.5 dB when its centering was fitted again, and the select lines' loads are worth 2 dB), so the 1.3 dB of margin is thin.
 
 ## Where it stands
-The row stays in signoff/pending with its figure. The second harmonic comes with the top level's estimated wire loads; the flip-flop with matched outputs removes most of it but moves the DAC's gain by 2 to 5 %. The same flip-flop ending in cross-coupled NOR gates keeps the gain close to the present design's, and its spectrum is the next run to read; after it come the third harmonic and the lowest bins. The model at tt, fitted from this design's block runs, keeps 69.6 to 70.7 dB and a quantizer peak of 84 to 91 % with no impairment while its loop delay is moved from 1 ns below to 1.5 ns above the measured 9.31 ns (a scratch run of model.sndr_bench's sndr and quantizer_peak); the model has no wire loads and no direction-dependent DAC error, which is why it did not show the loss.
+The row is met on the schematic. The figure is sensitive to the select lines' edges and to small changes of the centering, so it must be run again after every change to the loop, and once the modulator runs on the extracted core.
