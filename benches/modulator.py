@@ -29,6 +29,8 @@ tran {MAX_STEP} {stop} 0 {MAX_STEP}
 rusage
 wrdata {data} {' '.join(vectors)}
 quit"""
+
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
