@@ -52,7 +52,7 @@ vhi hi 0 {vdd}
 {mod.REFERENCE}
 xbias refp refn ib1 ib2 ibq idacp idacn refx refy vdda 0 bias
 xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xq vqp vqn refp refn 0 d0 d1 d2 d3 d4 d5 d6 vcm ibq vdda 0 quantizer
+xq vqp vqn refp refn 0 d0 d1 d2 d3 d4 d5 d6 vcm ibq {mod.quantizer_search_pins('vdda', '0')} vdda 0 quantizer
 rqp vqp vcm 1meg
 rqn vqn vcm 1meg
 

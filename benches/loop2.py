@@ -31,7 +31,7 @@ xloadp idacp idacp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=32 l=12 ad=9.28 as=9.
 xloadn idacn idacn vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 
 * VCM from the quantizer's ladder, clock held low
-xq vqp vqn refp refn vss d0 d1 d2 d3 d4 d5 d6 vcm ibq vddb vss quantizer
+xq vqp vqn refp refn vss d0 d1 d2 d3 d4 d5 d6 vcm ibq {mod.quantizer_search_pins('vddb', 'vss')} vddb vss quantizer
 rqp vqp vcm 1meg
 rqn vqn vcm 1meg
 

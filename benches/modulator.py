@@ -99,6 +99,22 @@ def trim_sources(code, vdd):
     return "\n".join(f"vtrim{k} trim{k} 0 {level}" for k, level in enumerate(trim_nets(code, vdd)))
 
 
+def comparator_trim_nets(high, low="0", codes=(16,) * 7):
+    """The comparators' trim pins, comparator 0 bit 0 first, as the nets that drive them; 16
+    is the balanced code."""
+    if len(codes) != 7 or any(not 0 <= c < 32 for c in codes):
+        raise BenchError(f"comparator trim codes {codes} are not seven codes of 0 to 31")
+    return [high if (code >> bit) & 1 else low for code in codes for bit in range(5)]
+
+
+def quantizer_search_pins(high, low="0"):
+    """The quantizer's CAL and trim pins as a block bench holds them when it uses the
+    quantizer only for its ladder and load, with its clock stopped: the search off and every
+    comparator at code 16."""
+    nets = comparator_trim_nets(high, low)
+    return f"{low}\n+ {' '.join(nets[:20])}\n+ {' '.join(nets[20:])}\n+"
+
+
 def centering_parameters(path=ROOT / "netlist" / "centering.spice"):
     values = {}
     for line in open(path):
@@ -126,7 +142,22 @@ def cell_includes(env):
     return "\n".join(lines)
 
 
-def top_deck(env, stimulus, analysis, saves, code, title):
+def searched_comparator_codes(env):
+    """The comparators' offset trim codes that the datasheet's search finds at this corner, on
+    the quantizer and bias cell (model/sample_parameters.py), as the chip holds them after
+    CAL. They are printed as figures of the bench."""
+    from model import sample_parameters as sp
+    corner = {"vdd": float(env["SIGNOFF_VDD"]), "header_file": env["SIGNOFF_HEADER"]}
+    try:
+        codes = sp.search(corner, Path(env["SIGNOFF_DIR"]) / "search", env["SIGNOFF_NETLIST"])
+    except sp.SimulationError as error:
+        raise BenchError(f"offset search: {error}") from None
+    for k, value in enumerate(codes):
+        print(f"comparator{k}_code = {value}")
+    return codes
+
+
+def top_deck(env, stimulus, analysis, saves, code, title, comparator_codes=(16,) * 7):
     vdd = float(env["SIGNOFF_VDD"])
     trims = trim_sources(code, vdd)
     params = centering_parameters()
@@ -145,6 +176,7 @@ rrst rst_src rst_n 50
 {trims}
 {stimulus}
 xdut vdda vddd 0 inp inn refp refn clk rst_n trim0 trim1 trim2 trim3 trim4 trim5
++ 0 {' '.join(comparator_trim_nets('vddd', '0', comparator_codes))}
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 sum0 sum1 sum2 hawcen
 + rff1_l={params['rff1_l']} rff2_l={params['rff2_l']} reld_l={params['reld_l']} rg_l={params['rg_l']}
 * outputs loaded as by a kit buffer

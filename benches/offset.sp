@@ -67,7 +67,8 @@ rrn vrns vrn 30k
 xctp vrp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xctn vrn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-xdut vip vin vrp vrn clk out outb ibias vdda 0 comparator
+* offset trim at code 16, balanced, as the logic holds it before its search
+xdut vip vin vrp vrn clk out outb ibias 0 0 0 0 vddd vdda 0 comparator
 
 * next stage
 xlp1 outl out vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -33,7 +33,7 @@ vdda vdda 0 dc {vdd} ac 1
 xbias refp refn ib1 ib2 ibq idacp idacn refx refy vdda 0 bias
 
 * VCM from the ladder mid-tap, clock held low
-xq vqp vqn refp refn 0 d0 d1 d2 d3 d4 d5 d6 vcm ibq vdda 0 quantizer
+xq vqp vqn refp refn 0 d0 d1 d2 d3 d4 d5 d6 vcm ibq {mod.quantizer_search_pins('vdda', '0')} vdda 0 quantizer
 
 * input at 0.9 V with a DC servo on the output difference
 {mod.input_servo("y1p", "y1n")}

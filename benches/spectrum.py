@@ -104,7 +104,9 @@ vinn_src inn_src 0 sin({mod.VCM} {-amplitude} {frequency} 0 0 0)
 rinn inn_src inn 50"""
         saves = ["v(inp)", "v(inn)", "v(sum0)", "v(sum1)", "v(sum2)"]
         analysis = mod.transient(stop + mod.PERIOD, "spectrum.dat", saves)
-        deck = mod.top_deck(env, stimulus, analysis, saves, code, "HAWCEN spectrum run at -3 dBFS")
+        comparator_codes = mod.searched_comparator_codes(env)
+        deck = mod.top_deck(env, stimulus, analysis, saves, code, "HAWCEN spectrum run at -3 dBFS",
+                            comparator_codes)
         folder = mod.run(deck, "spectrum", timeout_s=6 * 3600)
         mod.run(noise_deck(env, code), "noise", timeout_s=1800)
         table = mod.read_table(folder / "spectrum.dat", ["inp", "inn", "sum0", "sum1", "sum2"])

@@ -84,7 +84,7 @@ xint2 y1p y1n vg2p vg2n y2p y2n y2p y2n
 + trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib2 vdda 0 integrator2
 xsum y1n y1p y2p y2n {sel} {selb} vqp vqn vdda 0 summing
 + rff1_l={params['rff1_l']} rff2_l={params['rff2_l']} reld_l={params['reld_l']}
-xq vqp vqn refp refn 0 d0 d1 d2 d3 d4 d5 d6 vcm ibq vdda 0 quantizer
+xq vqp vqn refp refn 0 d0 d1 d2 d3 d4 d5 d6 vcm ibq {mod.quantizer_search_pins('vdda', '0')} vdda 0 quantizer
 
 * an eighth DAC cell on the first integrator's filtered lines, measured into the virtual
 * grounds; it points opposite to the odd cell, so the DAC as a whole stays balanced

@@ -43,7 +43,9 @@ rinn inn_src inn 50"""
         columns = ["inp", "inn", "vqp", "vqn", "sum0", "sum1", "sum2", "refp", "refn",
                    "ivdda", "ivddd", "irefp", "irefn"]
         analysis = mod.transient(stop + mod.PERIOD, f"{name}.dat", saves)
-        deck = mod.top_deck(env, stimulus, analysis, saves, code, f"HAWCEN {name} run at {dbfs} dBFS")
+        comparator_codes = mod.searched_comparator_codes(env)
+        deck = mod.top_deck(env, stimulus, analysis, saves, code, f"HAWCEN {name} run at {dbfs} dBFS",
+                            comparator_codes)
         folder = mod.run(deck, name, timeout_s=7000)
         table = mod.read_table(folder / f"{name}.dat", columns)
         cpu = mod.analysis_seconds(folder, name)

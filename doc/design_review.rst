@@ -298,3 +298,15 @@ are from ``signoff sim`` on the schematic unless a row names another run.
        y2 (``doc/notes/integrator1-layout-resonator-row.md``).
      - ``signoff run signoff/integrator1.toml`` (extraction, ``pm_diff``
        on the extracted netlist).
+   * - 12
+     - The model's SNDR read 63.1 dB in one mismatch sample at ss_cold and
+       ff_hot: the comparators' 3.6 mV offset sigma, with no trim, bent the
+       quantizer's steps beside mid-scale.
+     - serious
+     - A five-bit offset trim in each comparator, binary units steered into
+       the preamp loads through cascodes
+       (``doc/notes/comparator-offset-trim.md``), and pins CAL and CTRIM for a
+       search that the SoC runs (``doc/notes/offset-search-in-logic.md``).
+       The model bench runs the search for every sample.
+     - Locked row ``sndr`` (bench ``model``, 10 samples at every corner);
+       the search's own tests in ``tests/test_sample_parameters.py``.

@@ -3,10 +3,15 @@
 // pointer onwards (modulo seven) are selected for that count. The pointer and the
 // output registers move on the falling edge of CLK, half a period after the
 // comparators decide, and RST_N low holds the pointer at element zero.
+//
+// CAL high (the comparators' offset search) holds the pointer and four fixed elements, so
+// that the excess-loop-delay DAC stands still at the shorted quantizer input; the code
+// registers go on, because the search reads the comparators through them.
 
 module hawcen_logic (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       cal,
     input  logic [6:0] d,
     output logic [6:0] sel,
     output logic [6:0] therm,
@@ -18,6 +23,9 @@ module hawcen_logic (
     logic [3:0] pointer_sum;
     logic [2:0] pointer_next;
     logic [13:0] doubled;
+    logic [6:0] dwa_sel;
+
+    localparam logic [6:0] SEARCH_SEL = 7'b0001111;
 
     // binary sum of the code, bubbles included
     always_comb begin
@@ -29,7 +37,8 @@ module hawcen_logic (
     // element selection from the pointer
     always_comb begin
         doubled = {7'b0, (7'h7f >> (3'd7 - count))} << pointer;
-        sel = doubled[6:0] | doubled[13:7];
+        dwa_sel = doubled[6:0] | doubled[13:7];
+        sel = cal ? SEARCH_SEL : dwa_sel;
     end
 
     always_comb begin
@@ -43,7 +52,8 @@ module hawcen_logic (
             therm   <= 7'd0;
             sum     <= 3'd0;
         end else begin
-            pointer <= pointer_next;
+            if (!cal)
+                pointer <= pointer_next;
             therm   <= d;
             sum     <= count;
         end

@@ -31,6 +31,10 @@ MAX_REGION = 1e-3                 # V, over which a comparator may decide both w
 SAMPLE_AFTER_EDGE = 5e-9          # outputs read this long after each rising edge
 R_SUMMING = 3.0e3                 # summing node Thevenin resistance, each side
 
+# offset search: with CAL high each comparator decides at zero, one trim bit a step
+SEARCH_PERIODS = 4                # periods a step; the last decision is read
+SEARCH_BITS = 5
+
 # supply coupling
 RIPPLE_HZ = 500e3
 
@@ -45,6 +49,7 @@ class SampleParameters:
     unit_sides: np.ndarray        # (7, 2): each unit's current as VGP and VGN see it
     coupling: "Coupling"
     region_v: float = 0.0         # widest input range over which a comparator decided both ways
+    trim_codes: tuple = (16,) * 7  # the comparators' offset trim codes that the search found
 
     @property
     def element_errors(self):
@@ -153,15 +158,19 @@ def ramp_at(knots, times):
     return np.interp(times, points[:, 0], points[:, 1])
 
 
-def threshold_deck(corner, knots, netlist=None):
+def quantizer_bench(corner, netlist, cal, codes=None):
+    """The quantizer fed as on the chip: the bias cell from the bench reference, the clock
+    through the top level's buffer, the inputs through the summing node's resistance, each
+    output loaded by the logic's input. CAL is a source at 0 or VDDA, and the trim pins are
+    sources (vtrim<k><bit>) at the codes given, or at 16."""
     vdd = corner["vdd"]
-    stop = knots[-1][0] + PERIOD
+    codes = codes or (16,) * ELEMENTS
     edge = PERIOD - SAMPLE_AFTER_EDGE
     loads = "\n".join(f"xnext{k} d{k} next{k} vdda 0 hawcen_inv" for k in range(ELEMENTS))
-    pwl_p = " ".join(f"{t:.6e} {VCM + v / 2:.7f}" for t, v in knots)
-    pwl_n = " ".join(f"{t:.6e} {VCM - v / 2:.7f}" for t, v in knots)
-    return f"""* comparator thresholds of one sample: a slow differential ramp through the quantizer
-{header_line(corner)}
+    trims = "\n".join(f"vtrim{k}{b} t{k}{b} 0 {vdd if (codes[k] >> b) & 1 else 0}"
+                       for k in range(ELEMENTS) for b in range(SEARCH_BITS))
+    pins = " ".join(f"t{k}{b}" for k in range(ELEMENTS) for b in range(SEARCH_BITS))
+    return f"""{header_line(corner)}
 {cell_includes(netlist)}
 {top_cells()}
 vdda vdda 0 {vdd}
@@ -182,13 +191,81 @@ cwire_ck ck 0 60f
 cwire_ckr ckr 0 40f
 cwire_ckrb ckrb 0 40f
 
+* search pins
+vcal cal 0 {vdd if cal else 0}
+{trims}
+
+rsump rampp vqp {R_SUMMING:g}
+rsumn rampn vqn {R_SUMMING:g}
+xq vqp vqn refp refn ck d0 d1 d2 d3 d4 d5 d6 vcmq ibq cal {pins} vdda 0 quantizer
+{loads}"""
+
+
+def search_deck(corner, netlist=None):
+    """The offset search as the datasheet gives it, with CAL high: every code starts at 16,
+    and for each bit from the highest the comparators decide at zero, a comparator that
+    decides high has the bit cleared (a higher code lowers its threshold), and the next bit
+    down is set on trial. Each step is a run of SEARCH_PERIODS periods from its operating
+    point, and the last decision counts."""
+    vdd = corner["vdd"]
+    stop = SEARCH_PERIODS * PERIOD
+    read_at = stop - PERIOD + SAMPLE_AFTER_EDGE + 2e-9
+    steps = [f"let c{k} = 16" for k in range(ELEMENTS)]
+    for bit in range(SEARCH_BITS - 1, -1, -1):
+        steps.append(f"tran {PERIOD / 100:.6e} {stop:.6e} 0 1n")
+        for k in range(ELEMENTS):
+            steps += [f"meas tran dec{k} find v(d{k}) at={read_at:.6e}",
+                      f"if dec{k} > {vdd / 2}",
+                      f"  alter vtrim{k}{bit} dc=0",
+                      f"  let c{k} = c{k} - {1 << bit}",
+                      "end"]
+            if bit > 0:
+                steps += [f"alter vtrim{k}{bit - 1} dc={vdd}", f"let c{k} = c{k} + {1 << (bit - 1)}"]
+    steps.append("shell rm -f search.txt")
+    steps += [f"echo \"code{k} = $&c{k}\" >> search.txt" for k in range(ELEMENTS)]
+    body = "\n".join(steps)
+    return f"""* comparator offset search of one sample
+{quantizer_bench(corner, netlist, cal=True)}
+vrampp rampp 0 {VCM}
+vrampn rampn 0 {VCM}
+
+.control
+save d0 d1 d2 d3 d4 d5 d6
+{body}
+quit
+.endc
+.end
+"""
+
+
+def read_codes(path):
+    """The seven codes that the search deck writes; each must be a whole code of 0 to 31."""
+    figures = read_figures(path, [f"code{k}" for k in range(ELEMENTS)])
+    codes = []
+    for k in range(ELEMENTS):
+        values = figures[f"code{k}"]
+        if len(values) != 1 or values[0] != int(values[0]) or not 0 <= values[0] < 32:
+            raise SimulationError(f"{path}: comparator {k} ends at code {values}")
+        codes.append(int(values[0]))
+    return tuple(codes)
+
+
+def search(corner, folder, netlist=None):
+    """The seven trim codes that the search finds for this sample."""
+    folder = run(search_deck(corner, netlist), Path(folder), "search")
+    return read_codes(folder / "search.txt")
+
+
+def threshold_deck(corner, knots, netlist=None, codes=None):
+    stop = knots[-1][0] + PERIOD
+    pwl_p = " ".join(f"{t:.6e} {VCM + v / 2:.7f}" for t, v in knots)
+    pwl_n = " ".join(f"{t:.6e} {VCM - v / 2:.7f}" for t, v in knots)
+    return f"""* comparator thresholds of one sample: a slow differential ramp through the quantizer
+{quantizer_bench(corner, netlist, cal=False, codes=codes)}
+
 * differential ramp through the summing node's resistance
 vrampp rampp 0 pwl({pwl_p})
 vrampn rampn 0 pwl({pwl_n})
-rsump rampp vqp {R_SUMMING:g}
-rsumn rampn vqn {R_SUMMING:g}
-xq vqp vqn refp refn ck d0 d1 d2 d3 d4 d5 d6 vcmq ibq vdda 0 quantizer
-{loads}
 
 .control
 save d0 d1 d2 d3 d4 d5 d6
@@ -242,13 +319,14 @@ def crossings(ramp, outputs, high, skip=RAMP_LEAD + 1):
     return values, np.array(steps), np.array(widths)
 
 
-def thresholds(corner, folder, netlist=None):
-    """The seven thresholds, differential volts, from a coarse and then a fine ramp."""
+def thresholds(corner, folder, netlist=None, codes=None):
+    """The seven thresholds, differential volts, from a coarse and then a fine ramp, at the
+    trim codes given (16 if none)."""
     folder = Path(folder)
     found = None
     for name, knots in (("coarse", coarse_knots()), ("fine", None)):
         knots = knots or fine_knots(found)
-        run(threshold_deck(corner, knots, netlist), folder / name, "thresholds")
+        run(threshold_deck(corner, knots, netlist, codes), folder / name, "thresholds")
         times, outputs = read_outputs(folder / name / "thresholds.dat")
         ramp = ramp_at(knots, times - SAMPLE_AFTER_EDGE)
         found, steps, widths = crossings(ramp, outputs, corner["vdd"] / 2)
@@ -452,5 +530,6 @@ def simulate(corner, code, folder, netlist=None):
     folder = Path(folder)
     sides = dac_units(corner, code, folder / "dac", netlist)
     coupling = supply_coupling(corner, code, folder / "supply", netlist)
-    found, region = thresholds(corner, folder / "thresholds", netlist)
-    return SampleParameters(found, sides, coupling, region)
+    codes = search(corner, folder / "search", netlist)
+    found, region = thresholds(corner, folder / "thresholds", netlist, codes)
+    return SampleParameters(found, sides, coupling, region, codes)

@@ -130,6 +130,8 @@ def main():
     print(f"delay_periods = {measured.delay / ce.PERIOD:.4f}")
     for k, value_v in enumerate(parameters.thresholds_v):
         print(f"threshold_mv_d{k} = {1e3 * value_v:.2f}")
+    for k, trim in enumerate(parameters.trim_codes):
+        print(f"comparator{k}_code = {trim}")
     print(f"threshold_error_max_mv = {np.max(np.abs(errors)):.2f}")
     print(f"threshold_region_max_mv = {1e3 * parameters.region_v:.2f}")
     print(f"dac_unit_spread_pct = {parameters.spread_pct:.3f}")

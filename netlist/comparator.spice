@@ -1,6 +1,8 @@
-* HAWCEN comparator: four-input preamp, StrongARM latch, NOR SR latch
+* HAWCEN comparator: four-input preamp with an offset trim, StrongARM latch, NOR SR latch
 
-.subckt comparator VIP VIN VRP VRN CLK OUT OUTB IB VDDA VSS
+* T4..T0 is the offset trim code: 16 is balanced, each step moves about 1.2 mV of input
+* offset, and a higher code lowers the threshold.
+.subckt comparator VIP VIN VRP VRN CLK OUT OUTB IB T0 T1 T2 T3 T4 VDDA VSS
 
 * bias mirror, 10 uA in and 25 uA to each pair
 * One long device per tail, because m= copies share one draw and the tail ratio
@@ -32,6 +34,52 @@ xrb2 sb2 tailb VSS sky130_fd_pr__res_high_po_2p85 l=57
 * too low at ss_cold and the delay doubles.
 xrlp VDDA pp VSS sky130_fd_pr__res_high_po_1p41 l=120
 xrln VDDA pn VSS sky130_fd_pr__res_high_po_1p41 l=120
+
+* offset trim: binary units of about 44 nA steered into the preamp loads through two
+* cascodes. Bit k sends 2^k units to sp, and so into pp, when high, or to sn and pn when
+* low, and one fixed unit feeds each side, so that code 16 is balanced and neither cascode
+* ever runs dry. A step moves one unit across, 2.4 mV at the preamp output. The cascodes
+* hold pp and pn to one small drain that does not depend on the code: with the switches
+* on pp and pn directly, the units' and switches' capacitance moved the threshold by up
+* to 10 mV against the code, not monotonic at the carry.
+* 0.35 uA from IB (W/L 1/23 of xmbias), into a diode of eight units
+xmtn tbp IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=8 ad=0.2 as=0.2 pd=1.98 ps=1.98
+xmtd tbp tbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* all units one device (a narrow pfet near threshold carries several times more current
+* for its width than a wide one, so only m= copies give binary ratios); a bit's copies
+* share one draw, which overstates its error against a drawn array
+xmt0 tu0 tbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt1 tu1 tbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt2 tu2 tbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt3 tu3 tbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt4 tu4 tbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtfp sp tbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtfn sn tbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* steering switches, in triode, static after the search
+xst0p tu0 tb0 sp VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xst0n tu0 T0 sn VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xst1p tu1 tb1 sp VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xst1n tu1 T1 sn VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xst2p tu2 tb2 sp VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xst2n tu2 T2 sn VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xst3p tu3 tb3 sp VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xst3n tu3 T3 sn VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xst4p tu4 tb4 sp VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xst4n tu4 T4 sn VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xti0 T0 tb0 VDDA VSS comparator_inv
+xti1 T1 tb1 VDDA VSS comparator_inv
+xti2 T2 tb2 VDDA VSS comparator_inv
+xti3 T3 tb3 VDDA VSS comparator_inv
+xti4 T4 tb4 VDDA VSS comparator_inv
+* cascodes, in weak inversion over the code's range of current
+xmcp pp vcas sp VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcn pn vcas sn VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Cascode gate: a replica of the cascode at three times its current density under 150 kohm of
+* the loads' poly, so that sp and sn sit about 0.33 V below VDDA, half the loads' drop, and
+* follow the loads over corners: the units keep their drain voltage, the cascodes theirs.
+xmrn vcas IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrd vcas vcas rcas VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrr VDDA rcas VSS sky130_fd_pr__res_high_po_0p35 l=160
 cwire_pp pp VSS 5f
 cwire_pn pn VSS 5f
 
@@ -68,3 +116,9 @@ xms7 OUTB setp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xms8 OUTB OUT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends comparator
+
+* trim bit inverter, static after the search
+.subckt comparator_inv A Y VDDA VSS
+xp Y A VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends comparator_inv

@@ -41,8 +41,22 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} p
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends hawcen_inv
 
+* Y = not (A and B), for the integrators' reset
+.subckt hawcen_nand2 A B Y VDD VSS
+xpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna Y A nab VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the inverter's nfet for the stack
+xnb nab B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends hawcen_nand2
+
+* CAL high holds the loop in reset and puts the quantizer into its offset search: inputs
+* shorted, every reference on VCM, so that THERM shows each comparator's decision at zero.
+* CTRIMk4..CTRIMk0 is comparator k's offset trim code (16 balanced, a higher code lowers
+* its threshold by about 1.2 mV a step), which the search sets (doc/datasheet.md).
 .subckt hawcen VDDA VDDD VSS INP INN VREFP VREFN CLK RST_N
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL
++ CTRIM00 CTRIM01 CTRIM02 CTRIM03 CTRIM04 CTRIM10 CTRIM11 CTRIM12 CTRIM13 CTRIM14 CTRIM20 CTRIM21 CTRIM22 CTRIM23 CTRIM24 CTRIM30 CTRIM31 CTRIM32 CTRIM33 CTRIM34
++ CTRIM40 CTRIM41 CTRIM42 CTRIM43 CTRIM44 CTRIM50 CTRIM51 CTRIM52 CTRIM53 CTRIM54 CTRIM60 CTRIM61 CTRIM62 CTRIM63 CTRIM64
 + THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 SUM0 SUM1 SUM2
 + rff1_l=20 rff2_l=20 reld_l=200 rg_l=900
 
@@ -56,8 +70,10 @@ cwire_ck ck VSS 60f
 cwire_ckr ckr VSS 40f
 cwire_ckrb ckrb VSS 40f
 
-* reset, active high inside
-xrst RST_N rst VDDA VSS hawcen_inv wp=0.84 wn=0.42
+* reset, active high inside: RST_N low, or CAL high for the comparators' offset search,
+* which needs the integrators held
+xcalb CAL calb VDDA VSS hawcen_inv wp=0.84 wn=0.42
+xrst RST_N calb rst VDDA VSS hawcen_nand2
 
 * refx and refy carry the reference current to R_ref in the first integrator while the bias
 * loops hold them at VREFP and VREFN, so wire between the bias cell and the resistor adds to
@@ -100,11 +116,14 @@ xsum y1n y1p y2p y2n
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 selb0 selb1 selb2 selb3 selb4 selb5 selb6
 + vqp vqn VDDA VSS summing rff1_l={rff1_l} rff2_l={rff2_l} reld_l={reld_l}
 
-xq vqp vqn VREFP VREFN ck d0 d1 d2 d3 d4 d5 d6 vcm ibq VDDA VSS quantizer
+xq vqp vqn VREFP VREFN ck d0 d1 d2 d3 d4 d5 d6 vcm ibq CAL
++ CTRIM00 CTRIM01 CTRIM02 CTRIM03 CTRIM04 CTRIM10 CTRIM11 CTRIM12 CTRIM13 CTRIM14 CTRIM20 CTRIM21 CTRIM22 CTRIM23 CTRIM24 CTRIM30 CTRIM31 CTRIM32 CTRIM33 CTRIM34
++ CTRIM40 CTRIM41 CTRIM42 CTRIM43 CTRIM44 CTRIM50 CTRIM51 CTRIM52 CTRIM53 CTRIM54 CTRIM60 CTRIM61 CTRIM62 CTRIM63 CTRIM64
++ VDDA VSS quantizer
 
 * logic: comparator code in, element selects and output code out
-aain [ck RST_N d6 d5 d4 d3 d2 d1 d0] [dck drst dd6 dd5 dd4 dd3 dd2 dd1 dd0] hawcen_in
-alogic [dck drst dd6 dd5 dd4 dd3 dd2 dd1 dd0]
+aain [CAL ck RST_N d6 d5 d4 d3 d2 d1 d0] [dcal dck drst dd6 dd5 dd4 dd3 dd2 dd1 dd0] hawcen_in
+alogic [dcal dck drst dd6 dd5 dd4 dd3 dd2 dd1 dd0]
 + [dsum2 dsum1 dsum0 dt6 dt5 dt4 dt3 dt2 dt1 dt0 ds6 ds5 ds4 ds3 ds2 ds1 ds0] hawcen_logic
 aaout [ds0 ds1 ds2 ds3 ds4 ds5 ds6] [lsel0 lsel1 lsel2 lsel3 lsel4 lsel5 lsel6] hawcen_out
 aacode [dt0 dt1 dt2 dt3 dt4 dt5 dt6 dsum0 dsum1 dsum2]

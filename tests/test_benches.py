@@ -103,3 +103,22 @@ def test_drawn_resonator_length_follows_the_centering():
         text = (mod.ROOT / "netlist" / f"{cell}.spice").read_text()
         header = re.search(rf"^\.subckt {cell}\b.*$", text, re.M).group(0)
         assert float(re.search(r"rg_l=([0-9.]+)", header).group(1)) == generated, cell
+
+
+def test_comparator_trim_nets_give_each_code_low_bit_first():
+    nets = mod.comparator_trim_nets("hi", "lo", (16, 1, 31, 0, 16, 10, 16))
+    assert len(nets) == 35
+    assert nets[0:5] == ["lo", "lo", "lo", "lo", "hi"]
+    assert nets[5:10] == ["hi", "lo", "lo", "lo", "lo"]
+    assert nets[10:15] == ["hi"] * 5 and nets[15:20] == ["lo"] * 5
+    assert nets[25:30] == ["lo", "hi", "lo", "hi", "lo"]
+    for codes in [(16,) * 6, (16, 16, 16, 32, 16, 16, 16), (16, -1, 16, 16, 16, 16, 16)]:
+        with pytest.raises(mod.BenchError):
+            mod.comparator_trim_nets("hi", "lo", codes)
+
+
+def test_quantizer_pins_hold_the_search_off_at_code_16():
+    text = mod.quantizer_search_pins("vdda")
+    words = text.replace("+", " ").split()
+    assert words[0] == "0" and len(words) == 36
+    assert words[1:] == ["0", "0", "0", "0", "vdda"] * 7

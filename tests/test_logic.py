@@ -27,9 +27,9 @@ def parse(lines):
     pre = None
     for line in lines:
         if line.startswith("pre "):
-            m = re.fullmatch(r"pre d=([01]{7}) sel=([01]{7})", line)
+            m = re.fullmatch(r"pre d=([01]{7}) sel=([01]{7}) cal=([01])", line)
             assert m, f"unparsed line {line!r}"
-            pre = (m.group(1), m.group(2))
+            pre = (m.group(1), m.group(2), m.group(3) == "1")
         elif line.startswith("post "):
             m = re.fullmatch(r"post therm=([01]{7}) sum=(\d)", line)
             assert m and pre, f"unparsed line {line!r}"
@@ -39,13 +39,18 @@ def parse(lines):
 
 def test_rtl_matches_model(trace):
     cycles = parse(trace)
-    assert len(cycles) == 400
+    assert len(cycles) == 420
+    assert [c[2] for c in cycles] == [True] * 20 + [False] * 400
     pointer = 0
-    for d, sel, therm, total in cycles:
+    for d, sel, cal, therm, total in cycles:
         count = d.count("1")
-        expected, pointer = dwa_select(count, pointer)
-        # printed MSB first
-        assert sel == "".join(str(b) for b in expected[::-1]), (d, sel)
+        if cal:
+            # the offset search: four fixed elements, the pointer held, the code registered
+            assert sel == "0001111", (d, sel)
+        else:
+            expected, pointer = dwa_select(count, pointer)
+            # printed MSB first
+            assert sel == "".join(str(b) for b in expected[::-1]), (d, sel)
         assert therm == d
         assert total == count
 
@@ -57,4 +62,6 @@ def test_bubbles_were_exercised(trace):
 
 def test_parser_refuses_garbled_line():
     with pytest.raises(AssertionError):
-        parse(["pre d=0001111 sel=000111"])
+        parse(["pre d=0001111 sel=000111 cal=0"])
+    with pytest.raises(AssertionError):
+        parse(["pre d=0001111 sel=0001111"])

@@ -277,3 +277,83 @@ def test_bench_fails_on_a_delay_past_the_period(monkeypatch, tmp_path):
         raise AssertionError("the sample's simulations ran after a bad delay")
     monkeypatch.setattr(sp, "simulate", unreached)
     assert sndr_bench.main() == 1
+
+
+# offset search
+
+def run_search(deck, offsets_v, step_v=1.2e-3):
+    """Follow the search deck's control lines with comparators whose threshold is
+    offsets_v[k] - step_v * (code - 16), code read from the trim sources; return the codes
+    that the deck would write."""
+    control = deck[deck.index(".control"):deck.index(".endc")].splitlines()
+    level = {}
+    for line in deck.splitlines():
+        if line.startswith("vtrim"):
+            name, _, _, value = line.split()
+            level[name] = float(value)
+    values, written, skipping = {}, {}, False
+    for line in control:
+        line = line.strip()
+        if skipping:
+            skipping = line != "end"
+            continue
+        words = line.split()
+        if not words or words[0] in (".control", "save", "quit", "shell", "end"):
+            continue
+        if words[0] == "alter":
+            level[words[1]] = float(words[2].split("=")[1])
+        elif words[0] == "tran":
+            codes = [sum((level[f"vtrim{k}{b}"] > 0.9) << b for b in range(5)) for k in range(7)]
+            decisions = [1.8 if 0.0 > offsets_v[k] - step_v * (codes[k] - 16) else 0.0 for k in range(7)]
+        elif words[0] == "meas":
+            values[words[2]] = decisions[int(words[2][3:])]
+        elif words[0] == "if":
+            skipping = not values[words[1]] > float(words[3])
+        elif words[0] == "let":
+            name, expression = line[4:].split(" = ")
+            parts = expression.split()
+            values[name] = float(parts[0]) if len(parts) == 1 else \
+                values[parts[0]] + (1 if parts[1] == "+" else -1) * float(parts[2])
+        elif words[0] == "echo":
+            name = words[1].strip('"')
+            written[name] = values[words[3].strip('"$&')]
+        else:
+            raise AssertionError(f"unexpected control line: {line}")
+    return [int(written[f"code{k}"]) for k in range(7)]
+
+
+def test_search_finds_the_code_that_centres_each_comparator():
+    deck = sp.search_deck({"name": "tt", "vdd": 1.8, "header_file": "header.spice"})
+    assert "vcal cal 0 1.8" in deck
+    # unequal offsets of both signs, and two past the ends of the range
+    offsets = [5.0e-3, -3.3e-3, 0.5e-3, -0.7e-3, 11.9e-3, 40e-3, -40e-3]
+    codes = run_search(deck, offsets)
+    # the search ends at the highest code whose threshold is still above zero
+    expected = [max(c for c in range(32) if o - 1.2e-3 * (c - 16) > 0) if o - 1.2e-3 * (0 - 16) > 0 else 0
+                for o in offsets]
+    assert codes == expected
+    assert codes[:5] == [20, 13, 16, 15, 25] and codes[5] == 31 and codes[6] == 0
+
+
+def test_threshold_deck_holds_the_searched_codes_with_the_search_off():
+    corner = {"name": "tt", "vdd": 1.8, "header_file": "header.spice"}
+    deck = sp.threshold_deck(corner, sp.coarse_knots(), None, (16, 3, 31, 0, 16, 16, 16))
+    assert "vcal cal 0 0" in deck
+    # comparator 1 at 3 = 00011, comparator 2 at 31, comparator 3 at 0
+    assert "vtrim10 t10 0 1.8" in deck and "vtrim11 t11 0 1.8" in deck and "vtrim12 t12 0 0" in deck
+    assert all(f"vtrim2{b} t2{b} 0 1.8" in deck for b in range(5))
+    assert all(f"vtrim3{b} t3{b} 0 0" in deck for b in range(5))
+    assert "vtrim04 t04 0 1.8" in deck and "vtrim03 t03 0 0" in deck
+
+
+def test_search_codes_refuse_garbled_or_missing_lines(tmp_path):
+    path = tmp_path / "search.txt"
+    path.write_text("".join(f"code{k} = {15 + k}\n" for k in range(7)))
+    assert sp.read_codes(path) == (15, 16, 17, 18, 19, 20, 21)
+    for text in ["".join(f"code{k} = 16\n" for k in range(6)),
+                 "".join(f"code{k} = {32 if k == 3 else 16}\n" for k in range(7)),
+                 "".join(f"code{k} = {15.5 if k == 2 else 16}\n" for k in range(7)),
+                 "".join(f"code{k} = {'x' if k == 1 else 16}\n" for k in range(7))]:
+        path.write_text(text)
+        with pytest.raises(sp.SimulationError):
+            sp.read_codes(path)

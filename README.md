@@ -32,7 +32,7 @@ Python model.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| SNDR with every impairment, worst of 10 samples (sndr) | ≥ 64 dB | 63.5 | 63.1 | 64.3 | 63.1 | model, each sample's own thresholds, DAC units and supply coupling; unmet in sample 5, see `signoff/pending`; medians 67.5 to 68.1 dB |
+| SNDR with every impairment, worst of 10 samples (sndr) | ≥ 64 dB | | 67.15 | | 67.07 | model, each sample's own trimmed thresholds, DAC units and supply coupling; `signoff sim` of the working tree before commit at ss_cold and ff_hot (tt and ss_hot not run on the trimmed design yet) |
 | SNDR, -3 dBFS, whole modulator (sndr_transistors) | ≥ 66 dB | 67.3 | | | | transistors, spectrum bench, with the front end's noise from .noise |
 | continuous quantizer-input peak, -3 dBFS (quantizer_range) | ≤ 100 % | 85.3 | 78.1 | 80.4 | 71.9 | transistors, tone bench |
 | longest full-scale run (full_scale_run) | ≤ 4 | 0 | 0 | 0 | 0 | transistors, tone bench |
@@ -65,11 +65,11 @@ ends in cross-coupled NOR gates, so both switches of a DAC cell conduct through 
 in either direction, and the second harmonic is at -81 dBc. The figure moves by 1 to 3 dB with
 small changes of the loop (`doc/notes/spectrum-sndr.md`), so the margin is thin.
 
-The model's SNDR misses 64 dB in one mismatch sample (sample 5, the same draw at every corner),
-whose middle comparator thresholds sit 6 to 9 mV off so that the steps beside mid-scale are
-uneven. The other 36 samples read 66.5 to 69.2 dB. Devices added to the netlists moved the order
-of the mismatch draws, so this is another draw than the one that passed before; the margin
-against comparator offset is thin (`doc/notes/model-sndr-offset-draw.md`).
+Each comparator now has a five-bit offset trim, and CAL and CTRIM pins for a search at zero
+input that the SoC runs (doc/datasheet.md, "Comparator offset search"). The model bench runs
+that search for every mismatch sample. Before the trim, one sample (a comparator draw with
+uneven steps beside mid-scale) read 63.1 dB; with it the ten samples read 67.15 to 68.86 dB at
+ss_cold and 67.07 to 68.90 dB at ff_hot (`doc/notes/model-sndr-offset-draw.md`).
 
 The stretch rows are missed: SNDR 70 dB (model) and supply rejection 55 dB (schematic).
 

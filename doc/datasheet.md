@@ -23,6 +23,8 @@ same corner; "centering" figures come from `make centering` (build/centering/rep
 | CLK | input | 64 MHz, 50 % duty; comparators decide on the rising edge |
 | RST_N | input | low resets both integrators and holds the DWA pointer; hold it low for at least 15 µs after the supply ramp, because it also bypasses the DAC gate filters for start-up |
 | TRIM[5:0] | input | capacitor-bank code, static, from the trim table |
+| CAL | input | high holds both integrators in reset and puts the quantizer into its offset search: inputs shorted, every comparator's references on VCM, so THERM shows each comparator's decision at zero input; low in operation |
+| CTRIMk[4:0], k = 0 to 6 | input | comparator k's offset trim code, static, from the offset search; 16 is balanced, and each step up lowers the comparator's threshold by about 1.2 mV (range about ±19 mV at tt) |
 | THERM[6:0], SUM[2:0] | output | comparator code and its count, registered on the falling edge |
 
 ## Operation
@@ -45,6 +47,41 @@ R_in in the first integrator, so the signal gain R_ref/R_in holds over the resis
 The loop's NTF has optimised zeros and an out-of-band gain of 1.85, chosen by the centering as
 the lowest J + 3Q among the NTFs whose continuous quantizer input stays under 90 % of the ladder
 and whose integrators stay within 0.6 V differential at -3 dBFS at every corner (model).
+
+## Comparator offset search
+
+Each comparator has a five-bit offset trim: binary units of about 44 nA steered into its preamp
+loads through two cascodes (doc/notes/comparator-offset-trim.md). The SoC's logic finds the
+codes after power-up, or whenever the converter may stop for about 1 µs, with CLK running:
+
+1. Hold RST_N low for its start-up time, raise CAL, set every CTRIMk to 16, then raise RST_N
+   (THERM is held at zero while RST_N is low). CAL keeps the integrators in reset, and the
+   logic holds four DAC elements on, so the excess-loop-delay DAC stands still.
+2. For bit 4 down to bit 0: wait four clock periods, then read THERM after a falling edge.
+   For each comparator k whose THERMk is high, clear that bit of CTRIMk. If the bit is not
+   bit 0, set the next bit down in every code.
+3. Hold the codes, lower RST_N, then CAL, and raise RST_N again 0.5 µs later. When the
+   reference inputs return from VCM their charge moves the ladder taps: tap1 rose by 11 mV and
+   came back within 0.5 mV in about 0.4 µs (scratch run of the whole modulator at tt).
+
+A comparator that decides high at zero has its threshold below zero, and a higher code lowers
+the threshold, so clearing the bit raises it. The search leaves each comparator at the highest
+code whose threshold is still above zero, so all seven sit about half a step (0.6 mV) high. The
+short across the quantizer's inputs (1.9 kohm) leaves a third of the integrators' offsets and of
+the held DAC's imbalance between them: -6.6 mV in that scratch run at tt, the same for all seven.
+Both shifts act as a DC offset at the quantizer, which the loop shapes away; the benches' search
+drives the inputs at zero through the summing node's resistance and sees neither. The search trims
+each comparator with its references on VCM, so what moves a threshold in proportion to its
+reference, such as the gain of one pair against the other, stays. After the search the outer
+thresholds (d0 and d6) spread by 1.55 and 2.08 mV sigma, d1 to d5 by 0.24 to 0.75 mV (model
+bench at ss_cold, 10 samples, `signoff sim signoff/hawcen.toml model --corner ss_cold` on the
+working tree before commit).
+
+The benches run this search on the quantizer and the bias cell (`search` in
+model/sample_parameters.py). The model bench runs it for every mismatch sample, and the
+whole-modulator benches run it at their corner without mismatch, printing the codes as
+comparator<k>_code. The logic in this IP does not run the search: a d_cosim model built by
+vlnggen cannot drive the 36 pins (doc/notes/offset-search-in-logic.md).
 
 ## Trim
 
@@ -99,15 +136,15 @@ Figures from the whole `signoff run signoff/hawcen.toml` of the CI run at commit
 
 The power does not include the DWA logic, which runs inside d_cosim and draws no supply
 current in the simulation; the estimate from the hardened logic will be added with the flow.
-The model's SNDR misses 64 dB in one mismatch sample, a comparator draw with uneven steps beside
-mid-scale (doc/notes/model-sndr-offset-draw.md); the other samples read 66.5 to 69.2 dB. The SNDR
+Before the comparators' offset trim, the model's SNDR missed 64 dB in one mismatch sample, a
+comparator draw with uneven steps beside mid-scale (doc/notes/model-sndr-offset-draw.md). The SNDR
 of the whole modulator on transistors meets its limit by 1.3 dB; it moves by 1 to 3 dB with
 small changes of the loop (doc/notes/spectrum-sndr.md).
 
 ## Known limitations
 
-- The model's SNDR falls below 64 dB in one of ten comparator mismatch draws; the offset margin
-  is thin, and a per-comparator offset trim is not built.
+- The comparators' offset search is the SoC's: this IP brings the pins and the procedure, and
+  its own logic does not run it (doc/notes/offset-search-in-logic.md).
 - The supply rejection misses 46 dB at fs and ff at 85 C and 1.62 V (44.3 and 43.3 dB), where
   the DAC's PMOS source half sets it (doc/notes/bias-supply-rejection.md).
 - The SNDR of the whole modulator on transistors (67.3 dB at tt) has 1.3 dB of margin, and

@@ -15,5 +15,6 @@ The three thresholds beside mid-scale are 5.9, 6.6 and 8.6 mV off, so the steps 
 
 Sample 5 is most likely not the draw that read 65.4 dB before. An added device changes the order of the mismatch draws (bias-supply-rejection.md), and the threshold deck now holds R_ref's eight units in a subcircuit of their own and the bias cell without them. The comparators themselves did not change, and their threshold sigma stays 3.2 to 4.2 mV at ss_cold over these ten samples.
 
-## Where it stands
-Not fixed. The row is listed in signoff/pending with this figure. The margin against comparator offset is thin: a median near 67.5 dB and one draw in ten below 64 dB. Sizing for offset stopped at the comparator's input-capacitance budget (comparator-offset.md), and the centering chose an out-of-band gain of 1.85, because 1.90 took the quantizer input to 106 % in the model once R_ref tracked R_in. A per-comparator offset trim, with its search and the model fed the trimmed thresholds, is the lever left.
+## Fix
+
+Each comparator now has a five-bit offset trim (comparator-offset-trim.md), and the IP has the pins for a search at zero input (CAL and CTRIM, offset-search-in-logic.md). The model bench runs that search for every sample, and the sample's thresholds come from its ramp at the codes found. At ss_cold the ten samples read 67.15 to 68.86 dB, against 63.1 to 68.9 dB before. The thresholds after the search spread by 1.55 and 2.08 mV sigma at d0 and d6 and by 0.24 to 0.75 mV at d1 to d5, and the largest error of any threshold in a sample is 2.6 to 3.6 mV (`signoff sim signoff/hawcen.toml model --corner ss_cold` on the working tree before commit). The trim's devices change the order of the mismatch draws again, so sample 5 is not the draw above.

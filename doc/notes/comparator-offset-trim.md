@@ -1,0 +1,42 @@
+# Comparator offset trim: steering switches on the preamp loads
+
+## What failed
+
+The first offset trim steered binary units of about 44 nA straight into the preamp loads pp and pn, bit k's units to pp when high and to pn when low, with one fixed unit on pn so that code 16 is balanced. On the offset bench's deck at tt without mismatch (outermost threshold, a scratch copy of benches/offset.sp with the code's pins set), the threshold moved by -4.8 mV from code 15 to code 16 the wrong way, +6.0 mV at code 16 against -0.5 mV with ideal current sources in place of the units, and 35 / -32 mV at codes 0 / 31 against 20 / -19 mV with ideal sources. A first sizing with units of different widths (w=0.5 to 8) was worse: the w=0.5 unit carried 138 nA against 390 nA for the w=8 bit, and code 16 read +11 mV.
+
+## Cause
+
+Two things:
+
+- A pfet near threshold carries several times more current for its width when it is narrow (at l=4 and the same gate voltage, 2.5 nA/um at w=0.42 against 0.13 nA/um at w=16), so only equal devices give binary ratios.
+- pp and pn are the latch's inputs, and the latch kicks them hard at each decision. A switch in triode hangs its unit's drain, and the switch's channel, on whichever side it selects, so the capacitance on pp against pn depends on the code. With the units tied to pp or pn directly and no switches the threshold was monotonic (1.7, -0.5, -2.8 mV at codes 15, 16, 17), so the switches' nodes, seen through their on-resistance, set the error.
+
+## Fix
+
+- Every unit is one device, w=0.42 l=4, and a bit is m=2^k copies of it.
+- The switches steer into two summing nodes sp and sn, and a cascode on each (xmcp, xmcn, w=1 l=0.5) carries the current into pp and pn. pp and pn then see one small drain each, whatever the code.
+- A fixed unit feeds each side, so neither cascode runs dry at the ends of the range.
+- The cascode gate comes from a replica of the cascode under 150 kohm of the loads' poly, so sp and sn sit about 0.32 V below VDDA and follow the loads' drop over corners. At tt the units keep 0.30 V across them (vdsat 0.11 V) and the cascodes 0.34 V (vdsat 0.12 V).
+
+Scratch deck at tt without mismatch after the fix: the threshold reads 19.1, 8.9, 0.07, -1.10, -2.37, -11.0 and -19.5 mV at codes 0, 8, 15, 16, 17, 24 and 31. That is monotonic, 1.2 mV a step, ±19 mV in range.
+
+Headroom at code 16, vds - vdsat from a scratch copy of the offset bench's deck without mismatch:
+
+| corner | units, bit 4 | unit 0 | cascodes | unit current |
+|---|---|---|---|---|
+| tt, 1.62 / 1.80 / 1.98 V | 172 / 189 / 201 mV | 185 / 201 / 212 mV | 219 / 221 / 224 mV | 42 / 43 / 45 nA |
+| ff, 85 C, 1.62 / 1.98 V | 229 / 278 mV | 246 / 292 mV | 217 / 200 mV | 65 / 69 nA |
+| sf, -40 C, 1.62 / 1.98 V | 108 / 136 mV | 121 / 146 mV | 173 / 180 mV | 35 / 38 nA |
+| fs, 85 C, 1.62 / 1.98 V | 239 / 271 mV | 252 / 282 mV | 239 / 235 mV | 48 / 51 nA |
+
+The ss corners did not run in that scratch deck: outside signoff's run folder the kit's model check stops on xbias.xms1 at ss (Pclm negative), so they stand unshown here. The search found codes inside the range at every ss_cold sample of the model bench.
+
+The unit current moves from 35 to 69 nA over these corners, so a step is about 1.0 to 1.9 mV. The search takes whatever step the corner gives.
+
+The offset bench, which holds code 16, reads 3.69 mV sigma over 30 samples at tt (`signoff sim signoff/hawcen.toml offset --corner tt`). Before the trim it read 3.62 mV, so the trim's own devices add little.
+
+## The input short of the search
+
+The quantizer's input short (CAL high) is a regular transmission gate, nfet w=4 and pfet w=8 at l=0.15. It measures 1.87 kohm at 0.9 V at tt without mismatch, because the pfet hardly conducts at mid-rail, so a third of the feedforward paths' offsets reaches the comparators during the search.
+
+An LVT gate of the same widths at l=0.35 measured 0.82 kohm, but it failed the model bench's threshold ramp in ff_hot sample 10. The fine ramp read d0 at -179.7 mV and d4 at 59.4 mV, while the coarse ramp of the same deck had found -187.5 and 64.5 mV ("a threshold fell outside its fine window"). With the regular gate the same sample's fine deck read -187.4 and 62.6 mV, inside every window. Both runs used one thread, and a repeat of the LVT deck gave the same figures, so the difference is the device and not the run. The cause was not found: the off LVT gate's leakage across the quantizer inputs at 85 C was not measured. The regular gate stays.
