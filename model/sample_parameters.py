@@ -31,6 +31,11 @@ MAX_REGION = 1e-3                 # V, over which a comparator may decide both w
 SAMPLE_AFTER_EDGE = 5e-9          # outputs read this long after each rising edge
 R_SUMMING = 3.0e3                 # summing node Thevenin resistance, each side
 
+# The quantizer decks run on KLU. The comparators' trims doubled a quantizer period's cost: a
+# 43-period ramp at tt took 86 s of analysis, 41 s without the trims. On KLU it took 73 s,
+# with the same decisions in every period.
+SOLVER = "option klu"
+
 # offset search: with CAL high each comparator decides at zero, one trim bit a step
 SEARCH_PERIODS = 4                # periods a step; the last decision is read
 SEARCH_BITS = 5
@@ -230,6 +235,7 @@ vrampp rampp 0 {VCM}
 vrampn rampn 0 {VCM}
 
 .control
+{SOLVER}
 save d0 d1 d2 d3 d4 d5 d6
 {body}
 quit
@@ -268,6 +274,7 @@ vrampp rampp 0 pwl({pwl_p})
 vrampn rampn 0 pwl({pwl_n})
 
 .control
+{SOLVER}
 save d0 d1 d2 d3 d4 d5 d6
 * the step is left to the edges: the ramp moves by a fraction of a millivolt between them
 tran {PERIOD:.6e} {stop:.6e} 0 1n

@@ -71,12 +71,13 @@ xti1 T1 tb1 VDDA VSS comparator_inv
 xti2 T2 tb2 VDDA VSS comparator_inv
 xti3 T3 tb3 VDDA VSS comparator_inv
 xti4 T4 tb4 VDDA VSS comparator_inv
-* cascodes, in weak inversion over the code's range of current
+* cascodes, near threshold over the code's range of current (1 to 32 units)
 xmcp pp vcas sp VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcn pn vcas sn VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Cascode gate: a replica of the cascode at three times its current density under 150 kohm of
-* the loads' poly, so that sp and sn sit about 0.33 V below VDDA, half the loads' drop, and
-* follow the loads over corners: the units keep their drain voltage, the cascodes theirs.
+* Cascode gate: four copies of the cascode carrying 2.1 uA from IB (0.53 uA each against
+* 0.73 uA in a cascode at code 16) under 150 kohm of the loads' poly, so that sp and sn sit
+* about 0.31 V below VDDA, half the loads' drop, and follow the loads over corners: the
+* units keep their drain voltage, the cascodes theirs.
 xmrn vcas IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrd vcas vcas rcas VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrr VDDA rcas VSS sky130_fd_pr__res_high_po_0p35 l=160

@@ -298,7 +298,7 @@ def run_search(deck, offsets_v, step_v=1.2e-3):
             skipping = line != "end"
             continue
         words = line.split()
-        if not words or words[0] in (".control", "save", "quit", "shell", "end"):
+        if not words or words[0] in (".control", "option", "save", "quit", "shell", "end"):
             continue
         if words[0] == "alter":
             level[words[1]] = float(words[2].split("=")[1])

@@ -25,6 +25,11 @@ code differs between corners.
 The figures below come from the whole `signoff run signoff/hawcen.toml` of one `.ci/run` on a
 clean clone of commit 9af5ef0, on the schematic netlists with estimated junction areas and wire
 loads (the first integrator's only at its ports, in the top level, because its layout exists).
+Commit ca4c6c5 added the comparators' offset trim, and no whole run of it has finished yet. The
+rows that it changes carry the figures of `signoff sim` runs of its circuit (marked "ca4c6c5").
+Some of those ran on the working tree just before or after the commit, when it differed only in
+comments, in the quantizer decks' solver or in the logic's CAL input, which these benches hold
+low. The model's tt samples come from a `.ci/run` of ca4c6c5 that was stopped at its 34th minute.
 The first integrator is laid out (`make layout`), and `signoff run signoff/integrator1.toml`
 judges its DRC, LVS, extraction and phase margin on the extracted netlist; the whole modulator
 still simulates its schematic. Limits are the specification's; "model" marks a figure of the
@@ -32,20 +37,20 @@ Python model.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| SNDR with every impairment, worst of 10 samples (sndr) | ≥ 64 dB | | 67.15 | | 67.07 | model, each sample's own trimmed thresholds, DAC units and supply coupling; `signoff sim` of the working tree before commit at ss_cold and ff_hot (tt and ss_hot not run on the trimmed design yet) |
+| SNDR with every impairment, worst of 10 samples (sndr) | ≥ 64 dB | 67.17 | 67.15 | 67.28 | 67.07 | model, each sample's own trimmed thresholds, DAC units and supply coupling (ca4c6c5; ff_hot samples 9 and 10 run again alone, after a print fault in the bench, 68.03 and 67.86 dB) |
 | SNDR, -3 dBFS, whole modulator (sndr_transistors) | ≥ 66 dB | 67.3 | | | | transistors, spectrum bench, with the front end's noise from .noise |
-| continuous quantizer-input peak, -3 dBFS (quantizer_range) | ≤ 100 % | 85.3 | 78.1 | 80.4 | 71.9 | transistors, tone bench |
+| continuous quantizer-input peak, -3 dBFS (quantizer_range) | ≤ 100 % | 83.8 | 77.8 | 80.4 | 68.3 | transistors, tone bench; tt, ss_cold and ff_hot ca4c6c5, ss_hot 9af5ef0 |
 | longest full-scale run (full_scale_run) | ≤ 4 | 0 | 0 | 0 | 0 | transistors, tone bench |
-| tone gain error (tone_gain) | ≤ 3 % | 0.29 | 1.22 | 0.88 | 0.45 | transistors, tone bench |
-| power while converting (power) | ≤ 7.5 mW | 3.48 | 2.31 | 3.07 | 5.17 | transistors, tone bench; the logic in d_cosim draws none (not yet estimated) |
+| tone gain error (tone_gain) | ≤ 3 % | 0.92 | 1.22 | 0.88 | 0.78 | transistors, tone bench; tt, ss_cold and ff_hot ca4c6c5, ss_hot 9af5ef0 |
+| power while converting (power) | ≤ 7.5 mW | 3.51 | 2.33 | 3.07 | 5.23 | transistors, tone bench; tt, ss_cold and ff_hot ca4c6c5, ss_hot 9af5ef0; the logic in d_cosim draws none (not yet estimated) |
 | supply rejection at 500 kHz, worst of 10 samples (psrr) | ≥ 46 dB | 53.8 | 49.4 | 49.7 | 54.1 | schematic, psrr bench with the bias cell |
 | phase margin, first opamp, differential (pm_diff) | ≥ 55° | 106.4 | 119.2 | 118.0 | 94.6 | schematic, loop1 at the corner's trim code; 109.8, 121.8, 121.2 and 98.3 extracted (`signoff run signoff/integrator1.toml` of the same CI run) |
 | phase margin, first opamp, common mode (pm_cmfb) | ≥ 50° | 67.2 | 69.1 | 69.5 | 65.1 | schematic, loop1 at the corner's trim code |
 | phase margin, second opamp (pm2_diff, pm2_cmfb) | ≥ 55°, ≥ 50° | 86.1, 75.1 | 88.3, 78.8 | 88.0, 76.8 | 83.4, 71.1 | schematic, loop2 with the bias cell |
 | DAC reference loop margin (reference_pm) | ≥ 50° | 68.0 | 71.0 | 70.6 | 66.8 | schematic, reference |
 | bias start-up with its real loads (startup) | ≤ 50 µs | 9.1 | 20.0 | 11.6 | 8.1 | schematic, startup; RST_N held low for 20 µs |
-| comparator delay, 10 mV (comparator_delay) | ≤ 2 ns | | 0.76 | 1.09 | | schematic, comparator with the bias cell |
-| comparator offset sigma, 30 samples (comparator_offset) | ≤ 20 mV | 3.56 | | | | schematic, offset with the bias cell |
+| comparator delay, 10 mV (comparator_delay) | ≤ 2 ns | | 0.75 | 1.09 | | schematic, comparator with the bias cell; ss_cold ca4c6c5, ss_hot 9af5ef0 |
+| comparator offset sigma, 30 samples, trim at code 16 (comparator_offset) | ≤ 20 mV | 3.69 | | | | schematic, offset with the bias cell (ca4c6c5) |
 | jitter code against its closed form and the cited figures | ≤ 5 %, ≤ 10 % | 0.29, 0.32, 0.10 | | | | model, jitter bench |
 
 The project's own rows: the smallest vds - vdsat of the first opamp's signal path over a 0.6 V
@@ -54,8 +59,10 @@ cascode devices 148, 191, 134 and 102 mV (headroom, limit 50 mV). With the input
 ff_hot the virtual-ground common mode stays within 18 and 25 mV of 0.9 V, the output common
 mode within 7 and 10 mV, the input pair's current within 3.2 and 7.1 % and IB1 within
 0.3 and 0.2 % (input_cut). A 0 dBFS tone at 250 kHz peaks the quantizer input at
-97.2 % with runs of at most two full-scale codes (tone_full, tt), and a
-0 dBFS tone at 9 MHz peaks it at 62.7 % with no full-scale run (blocker, tt).
+93.5 % with runs of at most two full-scale codes (tone_full, tt, ca4c6c5). A 0 dBFS tone at
+9 MHz peaked it at 62.7 % before the offset trim (blocker, tt, 9af5ef0) and at 120.3 % with it
+(ca4c6c5), within 0.3 µs of the tone's onset: the project's row blocker_range is unmet and
+listed (`doc/notes/comparator-offset-trim.md`).
 
 The spectrum run (sndr_transistors) reads 67.3 dB at tt (68.3 dB from the transient
 alone). With the earlier retiming flip-flop, whose QB came from one inverter and Q from two, it
@@ -68,8 +75,9 @@ small changes of the loop (`doc/notes/spectrum-sndr.md`), so the margin is thin.
 Each comparator now has a five-bit offset trim, and CAL and CTRIM pins for a search at zero
 input that the SoC runs (doc/datasheet.md, "Comparator offset search"). The model bench runs
 that search for every mismatch sample. Before the trim, one sample (a comparator draw with
-uneven steps beside mid-scale) read 63.1 dB; with it the ten samples read 67.15 to 68.86 dB at
-ss_cold and 67.07 to 68.90 dB at ff_hot (`doc/notes/model-sndr-offset-draw.md`).
+uneven steps beside mid-scale) read 63.1 dB. With it the 40 samples read 67.07 to 69.16 dB
+(`doc/notes/model-sndr-offset-draw.md`). The trim doubles the quantizer's simulation cost
+a period, so the model bench takes about twice its former time.
 
 The stretch rows are missed: SNDR 70 dB (model) and supply rejection 55 dB (schematic).
 

@@ -120,19 +120,22 @@ KLayout's DRC and matches the schematic in netgen (`signoff run signoff/integrat
 ## Performance
 
 Figures from the whole `signoff run signoff/hawcen.toml` of the CI run at commit 9af5ef0
-(schematic netlists, transistors unless marked model).
+(schematic netlists, transistors unless marked model), except the rows that commit ca4c6c5 (the
+comparators' offset trim) changes, which come from `signoff sim` runs of its circuit, as the
+README's results say: the model SNDR at all four corners, the tone rows at tt, ss_cold and
+ff_hot, and the 9 MHz blocker at tt.
 
 | parameter | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| SNDR at -3 dBFS, model with jitter, each sample's thresholds, DAC units and supply coupling, worst of 10 | 63.5 dB | 63.1 dB | 64.3 dB | 63.1 dB | ≥ 64 dB (unmet in one sample) |
+| SNDR at -3 dBFS, model with jitter, each sample's trimmed thresholds, DAC units and supply coupling, worst of 10 | 67.17 dB | 67.15 dB | 67.28 dB | 67.07 dB | ≥ 64 dB |
 | SNDR at -3 dBFS, whole modulator on transistors (spectrum) | 67.3 dB | | | | ≥ 66 dB |
 | front-end noise in 1 MHz, input-referred, .noise with flicker | 48.3 to 49.6 µV | 49.8 to 51.4 µV | 56.0 to 57.3 µV | 46.2 to 47.3 µV | |
-| quantizer-input peak at -3 dBFS, continuous | 85.3 % | 78.1 % | 80.4 % | 71.9 % | ≤ 100 % |
-| gain error at 250 kHz | 0.29 % | 1.22 % | 0.88 % | 0.45 % | ≤ 3 % |
-| power | 3.48 mW | 2.31 mW | 3.07 mW | 5.17 mW | ≤ 7.5 mW at tt |
+| quantizer-input peak at -3 dBFS, continuous | 83.8 % | 77.8 % | 80.4 % | 68.3 % | ≤ 100 % |
+| gain error at 250 kHz | 0.92 % | 1.22 % | 0.88 % | 0.78 % | ≤ 3 % |
+| power | 3.51 mW | 2.33 mW | 3.07 mW | 5.23 mW | ≤ 7.5 mW at tt |
 | supply rejection at 500 kHz, worst of 10 samples | 53.8 dB | 49.4 dB | 49.7 dB | 54.1 dB | ≥ 46 dB |
 | reference pin current (each) | 0.78 µA | 0.72 µA | 0.68 µA | 0.87 µA | design target ≤ 1 µA |
-| 0 dBFS at 9 MHz, quantizer-input peak | 62.7 % | | | | project's ≤ 100 % |
+| 0 dBFS at 9 MHz, quantizer-input peak | 120.3 % | | | | project's ≤ 100 % (unmet, listed) |
 
 The power does not include the DWA logic, which runs inside d_cosim and draws no supply
 current in the simulation; the estimate from the hardened logic will be added with the flow.
@@ -145,6 +148,11 @@ small changes of the loop (doc/notes/spectrum-sndr.md).
 
 - The comparators' offset search is the SoC's: this IP brings the pins and the procedure, and
   its own logic does not run it (doc/notes/offset-search-in-logic.md).
+- With the offset trim, a 0 dBFS tone at 9 MHz peaks the quantizer input at 120.3 % right after
+  its onset (62.7 % before the trim); the trim's cascodes are the suspect
+  (doc/notes/comparator-offset-trim.md).
+- The offset trim's step follows IB: about 0.7 mV at ss, -40 C and 1.9 mV at ff, 85 C, so the
+  search reaches only about ±11 mV at the slow cold corner (doc/notes/comparator-offset-trim.md).
 - The supply rejection misses 46 dB at fs and ff at 85 C and 1.62 V (44.3 and 43.3 dB), where
   the DAC's PMOS source half sets it (doc/notes/bias-supply-rejection.md).
 - The SNDR of the whole modulator on transistors (67.3 dB at tt) has 1.3 dB of margin, and

@@ -28,10 +28,12 @@ Headroom at code 16, vds - vdsat from a scratch copy of the offset bench's deck 
 | ff, 85 C, 1.62 / 1.98 V | 229 / 278 mV | 246 / 292 mV | 217 / 200 mV | 65 / 69 nA |
 | sf, -40 C, 1.62 / 1.98 V | 108 / 136 mV | 121 / 146 mV | 173 / 180 mV | 35 / 38 nA |
 | fs, 85 C, 1.62 / 1.98 V | 239 / 271 mV | 252 / 282 mV | 239 / 235 mV | 48 / 51 nA |
+| ss, -40 C, 1.62 / 1.98 V | 116 / 139 mV | 125 / 146 mV | 213 / 223 mV | 26 / 28 nA |
+| ss, 85 C, 1.62 / 1.98 V | 211 / 243 mV | 226 / 255 mV | 270 / 271 mV | 39 / 42 nA |
 
-The ss corners did not run in that scratch deck: outside signoff's run folder the kit's model check stops on xbias.xms1 at ss (Pclm negative), so they stand unshown here. The search found codes inside the range at every ss_cold sample of the model bench.
+The ss rows need the run folder's .spiceinit (ng_nomodcheck): without it the kit's model check stops on xbias.xms1 at ss (Pclm negative).
 
-The unit current moves from 35 to 69 nA over these corners, so a step is about 1.0 to 1.9 mV. The search takes whatever step the corner gives.
+The unit current moves from 26 to 69 nA over these corners, so a step is about 0.7 to 1.9 mV, and the search reaches about ±11 mV at ss, -40 C and ±30 mV at ff, 85 C. The search takes whatever step the corner gives. At ss_cold the range is narrow: sample 5 of the model bench found codes 10 to 23 there, but a chip searches about a common input of its own (-6.6 mV in a whole-modulator run at tt, see the datasheet), which the range must also cover. A unit current that tracks the preamp's gain, not IB, would even the range out.
 
 The offset bench, which holds code 16, reads 3.69 mV sigma over 30 samples at tt (`signoff sim signoff/hawcen.toml offset --corner tt`). Before the trim it read 3.62 mV, so the trim's own devices add little.
 
@@ -40,3 +42,24 @@ The offset bench, which holds code 16, reads 3.69 mV sigma over 30 samples at tt
 The quantizer's input short (CAL high) is a regular transmission gate, nfet w=4 and pfet w=8 at l=0.15. It measures 1.87 kohm at 0.9 V at tt without mismatch, because the pfet hardly conducts at mid-rail, so a third of the feedforward paths' offsets reaches the comparators during the search.
 
 An LVT gate of the same widths at l=0.35 measured 0.82 kohm, but it failed the model bench's threshold ramp in ff_hot sample 10. The fine ramp read d0 at -179.7 mV and d4 at 59.4 mV, while the coarse ramp of the same deck had found -187.5 and 64.5 mV ("a threshold fell outside its fine window"). With the regular gate the same sample's fine deck read -187.4 and 62.6 mV, inside every window. Both runs used one thread, and a repeat of the LVT deck gave the same figures, so the difference is the device and not the run. The cause was not found: the off LVT gate's leakage across the quantizer inputs at 85 C was not measured. The regular gate stays.
+
+## Crossed corners
+
+The comparator bench, code 16 and 10 mV of overdrive, was run alone at the twelve crossings of `make crossings` (its run_deck, from a scratch script, after commit ca4c6c5). The delay is well within 2 ns at every one:
+
+| crossing | delay (ns) | crossing | delay (ns) |
+|---|---|---|---|
+| sf_cold_lv | 0.662 | fs_cold_lv | 0.635 |
+| sf_cold_hv | 0.389 | fs_cold_hv | 0.378 |
+| sf_hot_lv | 0.760 | fs_hot_lv | 0.990 |
+| sf_hot_hv | 0.437 | fs_hot_hv | 0.476 |
+| ss_cold_rclow | 0.768 | ff_hot_lv | 0.742 |
+| tt_rhigh_clow | 0.499 | tt_rlow_chigh | 0.514 |
+
+doc/records/crossings.md predates the trim and was not generated again.
+
+## Open: the 9 MHz blocker
+
+The blocker run, a 0 dBFS tone at 9 MHz at tt, reads a quantizer-input peak of 120.3 % against the project's 100 % (`signoff sim signoff/hawcen.toml blocker --corner tt`, commit ca4c6c5). The peak, 300 mV, comes within 0.3 us of the tone's onset, and the input stays near 160 mV after it (64 %). A scratch clone of ca4c6c5 with the trim devices removed from the comparator reads 73.7 % in the same run. The design before the trim read 62.7 % (CI run of commit 9af5ef0). So the trim devices move it.
+
+In a threshold deck at ff_hot (sample 10, with its searched codes), comparator 0's sp - sn moved from -7 mV with the input at -200 mV to +60 mV at +190 mV. At large inputs the cascode on the high side of pp and pn leaves saturation, and sp follows pp. So a comparator's trim current depends on where the input has just been, and a fast full-scale swing moves the thresholds. That is the suspect, not yet shown. The fix to try: more headroom for the cascodes over the preamp's whole swing, or a clamp on sp and sn. The row is listed in signoff/pending.

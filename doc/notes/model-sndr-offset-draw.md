@@ -17,4 +17,4 @@ Sample 5 is most likely not the draw that read 65.4 dB before. An added device c
 
 ## Fix
 
-Each comparator now has a five-bit offset trim (comparator-offset-trim.md), and the IP has the pins for a search at zero input (CAL and CTRIM, offset-search-in-logic.md). The model bench runs that search for every sample, and the sample's thresholds come from its ramp at the codes found. At ss_cold the ten samples read 67.15 to 68.86 dB, against 63.1 to 68.9 dB before. The thresholds after the search spread by 1.55 and 2.08 mV sigma at d0 and d6 and by 0.24 to 0.75 mV at d1 to d5, and the largest error of any threshold in a sample is 2.6 to 3.6 mV (`signoff sim signoff/hawcen.toml model --corner ss_cold` on the working tree before commit). The trim's devices change the order of the mismatch draws again, so sample 5 is not the draw above.
+Each comparator now has a five-bit offset trim (comparator-offset-trim.md), and the IP has the pins for a search at zero input (CAL and CTRIM, offset-search-in-logic.md). The model bench runs that search for every sample, and the sample's thresholds come from its ramp at the codes found. At ss_cold the ten samples read 67.15 to 68.86 dB, against 63.1 to 68.9 dB before. The thresholds after the search spread by 1.55 and 2.08 mV sigma at d0 and d6 and by 0.24 to 0.75 mV at d1 to d5, and the largest error of any threshold in a sample is 2.6 to 3.6 mV (`signoff sim signoff/hawcen.toml model --corner ss_cold` on the working tree before commit). At every corner the ten samples read: tt 67.17 to 69.16 dB (a `.ci/run` of commit ca4c6c5, stopped at its 34th minute), ss_cold 67.15 to 68.86, ss_hot 67.28 to 68.07 and ff_hot 67.07 to 68.90 dB (`signoff sim`, with ff_hot samples 9 and 10 run again alone after a fault in the bench's printing). The trim's devices change the order of the mismatch draws again, so sample 5 is not the draw above.
