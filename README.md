@@ -61,7 +61,8 @@ mode within 7 and 10 mV, the input pair's current within 3.2 and 7.1 % and IB1 w
 0.3 and 0.2 % (input_cut). A 0 dBFS tone at 250 kHz peaks the quantizer input at
 93.5 % with runs of at most two full-scale codes (tone_full, tt, ca4c6c5). A 0 dBFS tone at
 9 MHz peaked it at 62.7 % before the offset trim (blocker, tt, 9af5ef0) and at 120.3 % with it
-(ca4c6c5), within 0.3 µs of the tone's onset: the project's row blocker_range is unmet and
+(ca4c6c5), within 0.3 µs of the tone's onset. Without the trim devices, or with the reference
+select gates shorted, it read 73.7 and 69.5 %: the project's row blocker_range is unmet and
 listed (`doc/notes/comparator-offset-trim.md`).
 
 The spectrum run (sndr_transistors) reads 67.3 dB at tt (68.3 dB from the transient

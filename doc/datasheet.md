@@ -149,7 +149,7 @@ small changes of the loop (doc/notes/spectrum-sndr.md).
 - The comparators' offset search is the SoC's: this IP brings the pins and the procedure, and
   its own logic does not run it (doc/notes/offset-search-in-logic.md).
 - With the offset trim, a 0 dBFS tone at 9 MHz peaks the quantizer input at 120.3 % right after
-  its onset (62.7 % before the trim); the trim's cascodes are the suspect
+  its onset (62.7 % before the trim); the cause is not found yet
   (doc/notes/comparator-offset-trim.md).
 - The offset trim's step follows IB: about 0.7 mV at ss, -40 C and 1.9 mV at ff, 85 C, so the
   search reaches only about ±11 mV at the slow cold corner (doc/notes/comparator-offset-trim.md).

@@ -60,6 +60,9 @@ doc/records/crossings.md predates the trim and was not generated again.
 
 ## Open: the 9 MHz blocker
 
-The blocker run, a 0 dBFS tone at 9 MHz at tt, reads a quantizer-input peak of 120.3 % against the project's 100 % (`signoff sim signoff/hawcen.toml blocker --corner tt`, commit ca4c6c5). The peak, 300 mV, comes within 0.3 us of the tone's onset, and the input stays near 160 mV after it (64 %). A scratch clone of ca4c6c5 with the trim devices removed from the comparator reads 73.7 % in the same run. The design before the trim read 62.7 % (CI run of commit 9af5ef0). So the trim devices move it.
+The blocker run, a 0 dBFS tone at 9 MHz at tt, reads a quantizer-input peak of 120.3 % against the project's 100 % (`signoff sim signoff/hawcen.toml blocker --corner tt`, commit ca4c6c5). The peak, 300 mV, comes within 0.3 us of the tone's onset, and the input stays near 160 mV after it (64 %). The design before the trim read 62.7 % (CI run of commit 9af5ef0). Two scratch clones of ca4c6c5 ran the same bench:
 
-In a threshold deck at ff_hot (sample 10, with its searched codes), comparator 0's sp - sn moved from -7 mV with the input at -200 mV to +60 mV at +190 mV. At large inputs the cascode on the high side of pp and pn leaves saturation, and sp follows pp. So a comparator's trim current depends on where the input has just been, and a fast full-scale swing moves the thresholds. That is the suspect, not yet shown. The fix to try: more headroom for the cascodes over the preamp's whole swing, or a clamp on sp and sn. The row is listed in signoff/pending.
+- without the trim devices in the comparator: 73.7 %;
+- with the reference select gates replaced by 1 ohm: 69.5 %.
+
+Each change alone brings the figure back under 100 %. The peak sits at the onset, and the loop's trajectory is chaotic (tool notes), so one run of each variant cannot tell a cause from a new trajectory. One candidate was seen in a threshold deck at ff_hot (sample 10, with its searched codes): comparator 0's sp - sn moved from -7 mV with the input at -200 mV to +60 mV at +190 mV. The high side's cascode then leaves saturation, and a comparator's trim current follows where the input has just been. Not fixed; the row is listed in signoff/pending. Next: runs of the blocker over several onset phases, to tell a spread from a shift, then cascode headroom over the preamp's whole swing if the trim is the cause.
