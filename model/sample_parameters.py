@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterize as ch
+from . import modulator as md
 from .centering import PERIOD
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,6 +24,11 @@ COARSE_STEP = 3e-3                # V differential per period
 # A comparator's threshold depends on its recent decisions by up to about 0.5 mV at
 # ss_cold, so each window reaches 1.5 mV past the coarse ramp's uncertainty.
 FINE_HALF_WINDOW = 3e-3
+# After the offset search every threshold lies within a few millivolts of its ladder tap
+# (2.6 mV at most over two tt samples), so the first pass walks a window around each
+# nominal threshold and the coarse pass runs only when one of them is not inside: at tt it
+# takes 144 periods against 264 for the coarse and the fine pass.
+NOMINAL_HALF_WINDOW = 4e-3
 FINE_STEP = 0.5e-3                # a quarter of a millivolt of reading error against offsets of about 3 mV sigma
 FINE_JUMP = 4                     # periods between windows
 FINE_APPROACH = 10e-3             # V below the first window at the start
@@ -139,23 +145,28 @@ def coarse_knots():
     return [(0.0, -COARSE_SPAN), (start, -COARSE_SPAN), (start + periods * PERIOD, -COARSE_SPAN + periods * COARSE_STEP)]
 
 
-def fine_knots(centres):
+def fine_knots(centres, half_window=FINE_HALF_WINDOW):
     """A slow ramp through a window around each centre, with a quick move between windows.
     The ramp starts below the first window, so that every comparator enters its window from
     a run of low decisions, as on the coarse ramp."""
     centres = np.sort(np.asarray(centres, dtype=float))
-    if np.any(np.diff(centres) < 2 * FINE_HALF_WINDOW + FINE_STEP):
-        raise SimulationError(f"coarse thresholds too close for their windows: {np.round(1e3 * centres, 2)} mV")
-    periods = int(round(2 * FINE_HALF_WINDOW / FINE_STEP))
+    if np.any(np.diff(centres) < 2 * half_window + FINE_STEP):
+        raise SimulationError(f"thresholds too close for their windows: {np.round(1e3 * centres, 2)} mV")
+    periods = int(round(2 * half_window / FINE_STEP))
     time = RAMP_LEAD * PERIOD
-    start = centres[0] - FINE_HALF_WINDOW - FINE_APPROACH
+    start = centres[0] - half_window - FINE_APPROACH
     knots = [(0.0, start), (time, start)]
     for centre in centres:
         time += FINE_JUMP * PERIOD
-        knots.append((time, centre - FINE_HALF_WINDOW))
+        knots.append((time, centre - half_window))
         time += periods * PERIOD
-        knots.append((time, centre + FINE_HALF_WINDOW))
+        knots.append((time, centre + half_window))
     return knots
+
+
+def nominal_thresholds():
+    """The ladder's taps, differential volts, comparator 0 to 6."""
+    return md.THRESHOLDS * md.FULL_SCALE_V
 
 
 def ramp_at(knots, times):
@@ -326,21 +337,35 @@ def crossings(ramp, outputs, high, skip=RAMP_LEAD + 1):
     return values, np.array(steps), np.array(widths)
 
 
-def thresholds(corner, folder, netlist=None, codes=None):
-    """The seven thresholds, differential volts, from a coarse and then a fine ramp, at the
-    trim codes given (16 if none)."""
-    folder = Path(folder)
-    found = None
-    for name, knots in (("coarse", coarse_knots()), ("fine", None)):
-        knots = knots or fine_knots(found)
-        run(threshold_deck(corner, knots, netlist, codes), folder / name, "thresholds")
-        times, outputs = read_outputs(folder / name / "thresholds.dat")
-        ramp = ramp_at(knots, times - SAMPLE_AFTER_EDGE)
-        found, steps, widths = crossings(ramp, outputs, corner["vdd"] / 2)
+def ramp_thresholds(corner, knots, folder, netlist, codes):
+    run(threshold_deck(corner, knots, netlist, codes), folder, "thresholds")
+    times, outputs = read_outputs(folder / "thresholds.dat")
+    return crossings(ramp_at(knots, times - SAMPLE_AFTER_EDGE), outputs, corner["vdd"] / 2)
+
+
+def windowed(found, steps):
+    """Refuse a reading whose change fell outside its fine window (a step coarser than the fine one)."""
     if np.any(steps > FINE_STEP * 1.01):
         raise SimulationError("a threshold fell outside its fine window: "
                               f"{np.round(1e3 * found, 2)} mV, steps {np.round(1e3 * steps, 3)} mV")
-    return found, float(np.max(widths))
+    return found
+
+
+def thresholds(corner, folder, netlist=None, codes=None):
+    """The seven thresholds, differential volts, at the trim codes given (16 if none): from
+    fine windows around the ladder's taps, or, when one of them misses, from a coarse and
+    then a fine ramp."""
+    folder = Path(folder)
+    try:
+        found, steps, widths = ramp_thresholds(corner, fine_knots(nominal_thresholds(), NOMINAL_HALF_WINDOW),
+                                               folder / "nominal", netlist, codes)
+        return windowed(found, steps), float(np.max(widths))
+    except SimulationError as error:
+        (folder / "nominal").mkdir(parents=True, exist_ok=True)
+        (folder / "nominal" / "missed.txt").write_text(f"{error}\n")
+    found, _, _ = ramp_thresholds(corner, coarse_knots(), folder / "coarse", netlist, codes)
+    found, steps, widths = ramp_thresholds(corner, fine_knots(found), folder / "fine", netlist, codes)
+    return windowed(found, steps), float(np.max(widths))
 
 
 # DAC unit currents

@@ -259,6 +259,44 @@ def test_offset_record_draws_scale_with_sigma():
     assert not np.allclose(offset_record.draw(nominal, 2e-3, 6).thresholds_v, small.thresholds_v)
 
 
+def fake_ramp_runs(monkeypatch, thresholds_v):
+    """Ramp decks stood in by ideal comparators at the given thresholds; returns the passes run."""
+    passes = []
+    monkeypatch.setattr(sp, "threshold_deck", lambda corner, knots, netlist, codes: knots)
+
+    def run(knots, folder, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        passes.append(folder.name)
+        times = np.arange(int(round(knots[-1][0] / sp.PERIOD)) + 2) * sp.PERIOD
+        ramp = sp.ramp_at(knots, times - sp.SAMPLE_AFTER_EDGE)
+        levels = outputs_for(ramp, np.asarray(thresholds_v))
+        columns = [column for k in range(7) for column in (times, levels[:, k])]
+        np.savetxt(folder / "thresholds.dat", np.column_stack(columns))
+        return folder
+
+    monkeypatch.setattr(sp, "run", run)
+    return passes
+
+
+def test_thresholds_near_the_taps_take_one_pass(monkeypatch, tmp_path):
+    true_v = sp.nominal_thresholds() + np.array([2.6, -1.9, 0.4, -3.1, 1.2, -0.3, 3.3]) * 1e-3
+    passes = fake_ramp_runs(monkeypatch, true_v)
+    found, width = sp.thresholds({"vdd": 1.8}, tmp_path)
+    assert passes == ["nominal"]
+    assert np.allclose(found, true_v, atol=sp.FINE_STEP / 2)
+    assert width == pytest.approx(0.0, abs=1e-12)
+
+
+def test_threshold_outside_its_window_falls_back_to_the_coarse_ramp(monkeypatch, tmp_path):
+    for shift_mv in (6.0, -6.0):
+        true_v = sp.nominal_thresholds() + np.array([0.5, 0, 0, 0, shift_mv, 0, -0.5]) * 1e-3
+        passes = fake_ramp_runs(monkeypatch, true_v)
+        found, _ = sp.thresholds({"vdd": 1.8}, tmp_path / f"{shift_mv:+}")
+        assert passes == ["nominal", "coarse", "fine"]
+        assert np.allclose(found, true_v, atol=sp.FINE_STEP / 2)
+        assert "outside its fine window" in (tmp_path / f"{shift_mv:+}" / "nominal" / "missed.txt").read_text()
+
+
 def test_fine_windows_refuse_to_overlap():
     with pytest.raises(sp.SimulationError):
         sp.fine_knots([-0.1875, -0.125, -0.0625, 0.0, 0.003, 0.125, 0.1875])

@@ -24,6 +24,8 @@ A single ramp at 0.1 mV a period over the whole range needs about 4300 periods, 
 
 At ss_cold a comparator near its threshold decides both ways for a few periods (low, high, low, high over 0.4 to 0.6 mV of the ramp), and its threshold moves by about 0.5 mV with its recent decisions. The first reader demanded a single change and failed nine of ten samples at ss_cold. Read as below, three of those ten still failed, because the windows were 4 mV wide and the fine ramp began inside the first one, so a comparator crossed outside its window. The windows are now 6 mV wide with a run of low decisions ahead of the first, and the threshold is read as the start of the region where the output changes plus one step for each low sample in it, less half a step. For a clean change that is the midpoint of the two edges around it. The bench fails when a crossing falls outside its window or an output changes over more than 1 mV past one step.
 
+Once the offset search sets each comparator's trim, every threshold lies within a few millivolts of its ladder tap (2.6 mV at most over two tt samples), so the coarse ramp mostly finds what is already known. The bench now walks an 8 mV window around each tap first, at the same 0.5 mV a period and with the same run of low decisions ahead of the first window (144 periods). When a threshold changes outside its window, the reading is refused as before, the bench writes the reason to `nominal/missed.txt` in the sample's folder, and it runs the coarse and fine passes (264 periods). A sample at tt then took 160 s of CPU against 265 to 271 s, and read every threshold within 0.5 mV of the two-pass reading (`signoff sim signoff/hawcen.toml model --corner tt --samples 2`, before and after the change, with no fallback in either sample). The other corners were not run with this pass on its own.
+
 ## Supply coupling through the DAC
 
 With the bias cell in place and no mismatch, VDDA reaches y1 at -26.5 dB at tt (10 mV of ripple gives 0.47 mV at y1), against 52.8 dB of rejection (worst of ten samples) from the psrr bench with ideal bias currents. The coupling changes sign exactly when the static code goes from four elements high to three, so it is the DAC full scale following VDDA, 2.15 % per volt at 500 kHz, and not an additive term. In the loop this part multiplies the DAC level and puts sidebands on the signal. The bench separates the two parts: the even part is referred to the input through the measured signal transfer and added to the input, and the odd part modulates the DAC levels. The ELD drivers run from VDDA, so the ELD levels follow the ripple in full.
