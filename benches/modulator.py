@@ -102,9 +102,12 @@ def trim_sources(code, vdd):
 def comparator_trim_nets(high, low="0", codes=(16,) * 7):
     """The comparators' trim pins, comparator 0 bit 0 first, as the nets that drive them; 16
     is the balanced code."""
-    if len(codes) != 7 or any(not 0 <= c < 32 for c in codes):
-        raise BenchError(f"comparator trim codes {codes} are not seven codes of 0 to 31")
-    return [high if (code >> bit) & 1 else low for code in codes for bit in range(5)]
+    from model import sample_parameters as sp
+    try:
+        levels = sp.trim_bits(codes)
+    except sp.SimulationError as error:
+        raise BenchError(str(error)) from None
+    return [high if level else low for bits in levels for level in bits]
 
 
 def quantizer_search_pins(high, low="0"):

@@ -174,6 +174,13 @@ def ramp_at(knots, times):
     return np.interp(times, points[:, 0], points[:, 1])
 
 
+def trim_bits(codes):
+    """Each comparator's offset trim code as its pin levels, bit 0 first."""
+    if len(codes) != ELEMENTS or any(int(code) != code or not 0 <= code < 2 ** SEARCH_BITS for code in codes):
+        raise SimulationError(f"comparator trim codes {codes} are not {ELEMENTS} codes of 0 to {2 ** SEARCH_BITS - 1}")
+    return [[(int(code) >> bit) & 1 for bit in range(SEARCH_BITS)] for code in codes]
+
+
 def quantizer_bench(corner, netlist, cal, codes=None):
     """The quantizer fed as on the chip: the bias cell from the bench reference, the clock
     through the top level's buffer, the inputs through the summing node's resistance, each
@@ -183,8 +190,8 @@ def quantizer_bench(corner, netlist, cal, codes=None):
     codes = codes or (16,) * ELEMENTS
     edge = PERIOD - SAMPLE_AFTER_EDGE
     loads = "\n".join(f"xnext{k} d{k} next{k} vdda 0 hawcen_inv" for k in range(ELEMENTS))
-    trims = "\n".join(f"vtrim{k}{b} t{k}{b} 0 {vdd if (codes[k] >> b) & 1 else 0}"
-                       for k in range(ELEMENTS) for b in range(SEARCH_BITS))
+    trims = "\n".join(f"vtrim{k}{b} t{k}{b} 0 {vdd if level else 0}"
+                       for k, levels in enumerate(trim_bits(codes)) for b, level in enumerate(levels))
     pins = " ".join(f"t{k}{b}" for k in range(ELEMENTS) for b in range(SEARCH_BITS))
     return f"""{header_line(corner)}
 {cell_includes(netlist)}

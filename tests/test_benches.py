@@ -112,7 +112,7 @@ def test_comparator_trim_nets_give_each_code_low_bit_first():
     assert nets[5:10] == ["hi", "lo", "lo", "lo", "lo"]
     assert nets[10:15] == ["hi"] * 5 and nets[15:20] == ["lo"] * 5
     assert nets[25:30] == ["lo", "hi", "lo", "hi", "lo"]
-    for codes in [(16,) * 6, (16, 16, 16, 32, 16, 16, 16), (16, -1, 16, 16, 16, 16, 16)]:
+    for codes in [(16,) * 6, (16, 16, 16, 32, 16, 16, 16), (16, -1, 16, 16, 16, 16, 16), (16, 15.5, 16, 16, 16, 16, 16)]:
         with pytest.raises(mod.BenchError):
             mod.comparator_trim_nets("hi", "lo", codes)
 
