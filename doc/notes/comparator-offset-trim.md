@@ -33,7 +33,19 @@ Headroom at code 16, vds - vdsat from a scratch copy of the offset bench's deck 
 
 The ss rows need the run folder's .spiceinit (ng_nomodcheck): without it the kit's model check stops on xbias.xms1 at ss (Pclm negative).
 
-The unit current moves from 26 to 69 nA over these corners, so a step is about 0.7 to 1.9 mV, and the search reaches about ±11 mV at ss, -40 C and ±30 mV at ff, 85 C. The search takes whatever step the corner gives. At ss_cold the range is narrow: sample 5 of the model bench found codes 10 to 23 there, but a chip searches about a common input of its own (-6.6 mV in a whole-modulator run at tt, see the datasheet), which the range must also cover. A unit current that tracks the preamp's gain, not IB, would even the range out.
+The unit current moves from 26 to 69 nA over these corners. The range that the search reaches was read at the outermost threshold with a scratch copy of benches/offset.sp at codes 0, 15, 16 and 31, without mismatch:
+
+| corner | code 0 (mV) | code 16 (mV) | code 31 (mV) | step (mV) |
+|---|---|---|---|---|
+| tt | 20.4 | -0.1 | -18.7 | 1.26 |
+| ss_cold | 17.7 | 1.4 | -12.9 | 0.99 |
+| ss_hot | 20.0 | -0.7 | -19.6 | 1.28 |
+| ff_hot | 25.9 | -1.2 | -25.9 | 1.67 |
+| ss, -40 C, res and cap low | 18.4 | 1.9 | -13.0 | 1.01 |
+| fs, -40 C, 1.62 V | 18.0 | 1.4 | -13.2 | 1.01 |
+| ff, 85 C, 1.62 V | 23.7 | -2.5 | -26.4 | 1.62 |
+
+The narrowest side is -14.3 mV from the balance at ss_cold, 3.7 times the offset sigma there (3.90 mV). A chip searches about a common input of its own, though (-6.6 mV in a whole-modulator run at tt, see the datasheet), and that can take up to half of one side. A trim bias mirrored from a w=1 l=4 copy of the bias device, into a diode of 29 units, was tried in the same deck: it shrank every range by a quarter and left the ratio between ff_hot and ss_cold at 1.8, so the spread follows IB and the preamp over the corners, not the narrow mirror device. A unit current made from the reference over a resistor of the preamp's own poly would track the step better. The present mirror stays.
 
 The offset bench, which holds code 16, reads 3.69 mV sigma over 30 samples at tt (`signoff sim signoff/hawcen.toml offset --corner tt`). Before the trim it read 3.62 mV, so the trim's own devices add little.
 
