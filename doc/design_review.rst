@@ -310,3 +310,16 @@ are from ``signoff sim`` on the schematic unless a row names another run.
        The model bench runs the search for every sample.
      - Locked row ``sndr`` (bench ``model``, 10 samples at every corner);
        the search's own tests in ``tests/test_sample_parameters.py``.
+   * - 13
+     - The CI run of the trimmed design did not finish within its
+       120 minutes. Each model sample searched its offsets and then ran a
+       coarse and a fine threshold ramp through the quantizer, whose period
+       costs twice as much with the trim, and the spectrum run can only start
+       once the model's 40 samples have been handed out.
+     - serious
+     - The threshold ramp walks a window around each ladder tap first and
+       falls back to the coarse ramp only when a threshold lies outside its
+       window (``doc/notes/model-sample-parameters.md``); a tt sample takes
+       160 s of CPU against 265 s.
+     - ``tests/test_sample_parameters.py`` (one pass near the taps, the
+       fallback either side); the wall time of ``.ci/run`` in the README.

@@ -23,34 +23,31 @@ code differs between corners.
 ## Results
 
 The figures below come from the whole `signoff run signoff/hawcen.toml` of one `.ci/run` on a
-clean clone of commit 9af5ef0, on the schematic netlists with estimated junction areas and wire
+clean clone of commit 71d74cc, on the schematic netlists with estimated junction areas and wire
 loads (the first integrator's only at its ports, in the top level, because its layout exists).
-Commit ca4c6c5 added the comparators' offset trim, and no whole run of it has finished yet. The
-rows that it changes carry the figures of `signoff sim` runs of its circuit (marked "ca4c6c5").
-Some of those ran on the working tree just before or after the commit, when it differed only in
-comments, in the quantizer decks' solver or in the logic's CAL input, which these benches hold
-low. The model's tt samples come from a `.ci/run` of ca4c6c5 that was stopped at its 34th minute.
-The first integrator is laid out (`make layout`), and `signoff run signoff/integrator1.toml`
-judges its DRC, LVS, extraction and phase margin on the extracted netlist; the whole modulator
-still simulates its schematic. Limits are the specification's; "model" marks a figure of the
-Python model.
+That run ended in SIGNOFF FAIL for one row, the supply rejection at ss_hot (45.5 dB in one of ten
+samples), which has since been listed in `signoff/pending`; every other failure was listed, and
+`signoff/integrator1.toml` passed. The first integrator is laid out (`make layout`), and
+`signoff run signoff/integrator1.toml` judges its DRC, LVS, extraction and phase margin on the
+extracted netlist; the whole modulator still simulates its schematic. Limits are the
+specification's; "model" marks a figure of the Python model.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| SNDR with every impairment, worst of 10 samples (sndr) | ≥ 64 dB | 67.17 | 67.15 | 67.28 | 67.07 | model, each sample's own trimmed thresholds, DAC units and supply coupling (ca4c6c5; ff_hot samples 9 and 10 run again alone, after a print fault in the bench, 68.03 and 67.86 dB) |
-| SNDR, -3 dBFS, whole modulator (sndr_transistors) | ≥ 66 dB | 67.3 | | | | transistors, spectrum bench, with the front end's noise from .noise |
-| continuous quantizer-input peak, -3 dBFS (quantizer_range) | ≤ 100 % | 83.8 | 77.8 | 80.4 | 68.3 | transistors, tone bench; tt, ss_cold and ff_hot ca4c6c5, ss_hot 9af5ef0 |
+| SNDR with every impairment, worst of 10 samples (sndr) | ≥ 64 dB | 66.83 | 67.54 | 67.19 | 67.11 | model, each sample's own trimmed thresholds, DAC units and supply coupling |
+| SNDR, -3 dBFS, whole modulator (sndr_transistors) | ≥ 66 dB | 67.0 | | | | transistors, spectrum bench, with the front end's noise from .noise |
+| continuous quantizer-input peak, -3 dBFS (quantizer_range) | ≤ 100 % | 83.8 | 77.8 | 72.2 | 68.3 | transistors, tone bench |
 | longest full-scale run (full_scale_run) | ≤ 4 | 0 | 0 | 0 | 0 | transistors, tone bench |
-| tone gain error (tone_gain) | ≤ 3 % | 0.92 | 1.22 | 0.88 | 0.78 | transistors, tone bench; tt, ss_cold and ff_hot ca4c6c5, ss_hot 9af5ef0 |
-| power while converting (power) | ≤ 7.5 mW | 3.51 | 2.33 | 3.07 | 5.23 | transistors, tone bench; tt, ss_cold and ff_hot ca4c6c5, ss_hot 9af5ef0; the logic in d_cosim draws none (not yet estimated) |
-| supply rejection at 500 kHz, worst of 10 samples (psrr) | ≥ 46 dB | 53.8 | 49.4 | 49.7 | 54.1 | schematic, psrr bench with the bias cell |
+| tone gain error (tone_gain) | ≤ 3 % | 0.92 | 1.22 | 0.93 | 0.78 | transistors, tone bench |
+| power while converting (power) | ≤ 7.5 mW | 3.51 | 2.33 | 3.10 | 5.23 | transistors, tone bench; the logic in d_cosim draws none (not yet estimated) |
+| supply rejection at 500 kHz, worst of 10 samples (psrr) | ≥ 46 dB | 49.9 | 47.5 | **45.5** | 51.4 | schematic, psrr bench with the bias cell; ss_hot unmet and listed |
 | phase margin, first opamp, differential (pm_diff) | ≥ 55° | 106.4 | 119.2 | 118.0 | 94.6 | schematic, loop1 at the corner's trim code; 109.8, 121.8, 121.2 and 98.3 extracted (`signoff run signoff/integrator1.toml` of the same CI run) |
-| phase margin, first opamp, common mode (pm_cmfb) | ≥ 50° | 67.2 | 69.1 | 69.5 | 65.1 | schematic, loop1 at the corner's trim code |
+| phase margin, first opamp, common mode (pm_cmfb) | ≥ 50° | 67.2 | 69.2 | 69.5 | 65.1 | schematic, loop1 at the corner's trim code |
 | phase margin, second opamp (pm2_diff, pm2_cmfb) | ≥ 55°, ≥ 50° | 86.1, 75.1 | 88.3, 78.8 | 88.0, 76.8 | 83.4, 71.1 | schematic, loop2 with the bias cell |
 | DAC reference loop margin (reference_pm) | ≥ 50° | 68.0 | 71.0 | 70.6 | 66.8 | schematic, reference |
-| bias start-up with its real loads (startup) | ≤ 50 µs | 9.1 | 20.0 | 11.6 | 8.1 | schematic, startup; RST_N held low for 20 µs |
-| comparator delay, 10 mV (comparator_delay) | ≤ 2 ns | | 0.75 | 1.09 | | schematic, comparator with the bias cell; ss_cold ca4c6c5, ss_hot 9af5ef0 |
-| comparator offset sigma, 30 samples, trim at code 16 (comparator_offset) | ≤ 20 mV | 3.69 | | | | schematic, offset with the bias cell (ca4c6c5) |
+| bias start-up with its real loads (startup) | ≤ 50 µs | 9.1 | 14.4 | 11.6 | 8.1 | schematic, startup; RST_N held low for 20 µs |
+| comparator delay, 10 mV (comparator_delay) | ≤ 2 ns | | 0.75 | 1.01 | | schematic, comparator with the bias cell |
+| comparator offset sigma, 30 samples, trim at code 16 (comparator_offset) | ≤ 20 mV | 3.69 | | | | schematic, offset with the bias cell |
 | jitter code against its closed form and the cited figures | ≤ 5 %, ≤ 10 % | 0.29, 0.32, 0.10 | | | | model, jitter bench |
 
 The project's own rows: the smallest vds - vdsat of the first opamp's signal path over a 0.6 V
@@ -59,13 +56,13 @@ cascode devices 148, 191, 134 and 102 mV (headroom, limit 50 mV). With the input
 ff_hot the virtual-ground common mode stays within 18 and 25 mV of 0.9 V, the output common
 mode within 7 and 10 mV, the input pair's current within 3.2 and 7.1 % and IB1 within
 0.3 and 0.2 % (input_cut). A 0 dBFS tone at 250 kHz peaks the quantizer input at
-93.5 % with runs of at most two full-scale codes (tone_full, tt, ca4c6c5). A 0 dBFS tone at
-9 MHz peaked it at 62.7 % before the offset trim (blocker, tt, 9af5ef0) and at 120.3 % with it
-(ca4c6c5), within 0.3 µs of the tone's onset. Without the trim devices, or with the reference
-select gates shorted, it read 73.7 and 69.5 %: the project's row blocker_range is unmet and
-listed (`doc/notes/comparator-offset-trim.md`).
+93.5 % with runs of at most two full-scale codes (tone_full, tt). A 0 dBFS tone at 9 MHz peaks
+it at 120.3 % (blocker, tt), against the project's 100 %, and the row is listed. That figure is
+one draw from a wide spread: with the tone's onset moved in eighths of a clock period, twelve
+scratch runs read 59.4 to 120.3 %, and twelve without the comparators' trim devices 60.2 to
+97.0 % (`doc/notes/comparator-offset-trim.md`).
 
-The spectrum run (sndr_transistors) reads 67.3 dB at tt (68.3 dB from the transient
+The spectrum run (sndr_transistors) reads 67.0 dB at tt (68.0 dB from the transient
 alone). With the earlier retiming flip-flop, whose QB came from one inverter and Q from two, it
 read 51.8 dB, set by a second harmonic at -52 dBc that came with the top level's estimated wire
 loads on the select lines. Each flip-flop now has matched paths for D and its complement and
@@ -73,12 +70,13 @@ ends in cross-coupled NOR gates, so both switches of a DAC cell conduct through 
 in either direction, and the second harmonic is at -81 dBc. The figure moves by 1 to 3 dB with
 small changes of the loop (`doc/notes/spectrum-sndr.md`), so the margin is thin.
 
-Each comparator now has a five-bit offset trim, and CAL and CTRIM pins for a search at zero
-input that the SoC runs (doc/datasheet.md, "Comparator offset search"). The model bench runs
-that search for every mismatch sample. Before the trim, one sample (a comparator draw with
-uneven steps beside mid-scale) read 63.1 dB. With it the 40 samples read 67.07 to 69.16 dB
-(`doc/notes/model-sndr-offset-draw.md`). The trim doubles the quantizer's simulation cost
-a period, so the model bench takes about twice its former time.
+Each comparator has a five-bit offset trim, and CAL and CTRIM pins for a search at zero input
+that the SoC runs (doc/datasheet.md, "Comparator offset search"). The model bench runs that
+search for every mismatch sample. Before the trim, one sample (a comparator draw with uneven
+steps beside mid-scale) read 63.1 dB. With it the 40 samples read 66.83 to 69.12 dB
+(`doc/notes/model-sndr-offset-draw.md`). The trim's devices also changed the order of the
+mismatch draws in the supply-rejection bench, and its new sample 4 reads 45.5 dB at ss_hot,
+0.5 dB short (`doc/notes/bias-supply-rejection.md`).
 
 The stretch rows are missed: SNDR 70 dB (model) and supply rejection 55 dB (schematic).
 
@@ -87,9 +85,11 @@ resistors and capacitors, ff at 85 C and 1.62 V, tt with split resistors and cap
 run by `make crossings`, outside CI, and recorded in `doc/records/crossings.md`. Its misses
 (supply rejection at fs and ff at 85 C and 1.62 V, 47.9 mV of headroom on one cascode at fs,
 85 C, 1.98 V, and the trim range's end at ss, -40 C with low resistors and capacitors) are
-listed in `signoff/pending`. The record predates the changes of commit 92984e4; the supply
-rejection at the three hot 1.62 V crossings and the trim codes there were run again alone
-(`doc/notes/bias-supply-rejection.md`, `doc/notes/reference-resistor-unit.md`).
+listed in `signoff/pending`. The record predates the changes of commit 92984e4 and the
+comparators' trim; the supply rejection at the three hot 1.62 V crossings, the trim codes there
+and the comparator's delay at every crossing were run again alone
+(`doc/notes/bias-supply-rejection.md`, `doc/notes/reference-resistor-unit.md`,
+`doc/notes/comparator-offset-trim.md`).
 
 ## Using it
 
@@ -105,7 +105,7 @@ Two commands do the main work on a fresh machine, and the others keep records:
 | `make setup tone` | installs the Python packages, builds the logic library for d_cosim, runs the centering, then a -3 dBFS tone through the whole modulator at the typical corner and plots it to `doc/plots/tone_tt.png` |
 | `make setup test` | the unit tests (`python3 -m pytest -q tests`) |
 | `make layout` | draws the first integrator (`layout/integrator1.py`, devices from Magic's generators of the kit) into `build/gds/integrator1.gds` and its picture `doc/plots/integrator1_layout.png` |
-| `make crossings` | runs each block's shortest bench at the crossed corners that the locked set leaves out and writes `doc/records/crossings.md` (about 30 minutes on 3 cores; gates nothing) |
+| `make crossings` | runs each block's shortest bench at the crossed corners that the locked set leaves out and writes `doc/records/crossings.md` (about 100 minutes on 3 cores; gates nothing) |
 | `make offset-record` | the model's SNDR against comparator offset sigma, `doc/records/offset_seeds.md` (gates nothing) |
 
 CI (`.ci/run`) runs the unit tests and `make all` (logic, layout, centering), then `signoff run`
@@ -140,36 +140,25 @@ common to all corners with one trim code per corner (`model/centering.py`). It w
 
 The whole-modulator transients (tone, tone_full, blocker, spectrum) run on ngspice's KLU solver
 with a 1 ns step limit; the truncation-error control still takes short steps at the clock and DAC
-edges. Against a 50 ps limit on the default solver this took about two thirds off the CPU time,
-gave the same 82 output codes over 1.5 us after reset, and reproduced the tone figures and the
-spectrum figure of the CI run at commit 8265d06 (`doc/notes/transient-step.md`). The model
-bench's threshold ramp walks its fine windows at 0.5 mV a period.
+edges (`doc/notes/transient-step.md`). The `.ci/run` on a clean clone of commit 71d74cc, with an
+empty HOME, took 101 minutes here, with two to six scratch simulations beside it for most of
+that time. signoff starts the benches in the order of the locked rows, so the model bench's 40
+samples filled the machine first and the spectrum run started at minute 22 and set the end.
+`signoff run signoff/integrator1.toml` takes about 2 minutes after it.
 
-CPU of each run (`cpu_s`), `signoff sim` at commit faf7fa5 in scratch clones, eight or nine runs
-side by side on this 8-core machine:
+CPU of each run in that CI run (`cpu_s`):
 
 | bench | record | CPU |
 |---|---|---|
-| tone, each corner | reset, 1 µs settling, one 250 kHz period: 334 periods | 1070 to 1210 s |
-| tone_full | as tone, 0 dBFS | 1121 s |
-| blocker | reset, 1 µs settling, 2 µs: 206 periods | 732 s |
-| spectrum | reset, 2 µs settling, 1024 samples: 1166 periods | 3585 s |
-| model, each sample | block and threshold runs, 2^16 model periods | 150 to 170 s (two tt samples) |
+| tone, each corner | reset, 1 µs settling, one 250 kHz period: 334 periods | 1513 to 1772 s |
+| tone_full | as tone, 0 dBFS | 1472 s |
+| blocker | reset, 1 µs settling, 2 µs: 206 periods | 953 s |
+| spectrum | reset, 2 µs settling, 1024 samples: 1166 periods | 4815 s |
+| model, each sample | block runs, offset search, threshold ramp, 2^16 model periods | 148 to 368 s |
 
-Before the change the CI run at commit 8265d06 took 108 minutes, and that of commit 372109a did not
-finish within the CI's 120. A `.ci/run` on a clean clone of commit dfb4e28, with an empty HOME,
-took 85 minutes here and ended with exit code 0 (SIGNOFF OPEN for hawcen with every miss listed,
-SIGNOFF PASS for integrator1); one to five simulations of mine ran beside it for most of that
-time. signoff starts the benches in the order of the locked rows: the model bench's 40 samples
-(180 to 246 s of CPU each) filled the machine from minute 2 to 22, and the spectrum run (3684 s)
-then set the end at minute 83, while the tone runs (1186 to 1317 s) had ended at minute 43. The
-30 minutes that CI aims at need a shorter spectrum record or a cheaper one, and a cheaper model
-bench.
-
-The `.ci/run` on a clean clone of commit 9af5ef0, with an empty HOME, took 110 minutes here with
-up to six other simulations beside it for its first hour, and ended with exit code 1 for one
-reason only: the spectrum row met its limit while `signoff/pending` still listed it, and the row
-has since been taken out. The flip-flop with NOR outputs made the whole-modulator runs dearer:
-the spectrum run took 4671 s of CPU (4.0 s a period) and started at minute 31, after the model
-bench's samples. That is close to CI's 120 minutes, so the spectrum record's cost is the first
-thing to cut.
+The comparators' trim made a quantizer period about twice as dear, and the CI run of commit
+7d5b842 did not finish within its 120 minutes. The model bench's threshold ramp now walks
+a window around each ladder tap first and runs its coarse pass only where a threshold lies
+outside (two of the 40 samples here), which took a tt sample from 265 to 160 s of CPU
+(`doc/notes/model-sample-parameters.md`). The spectrum run alone takes about 80 minutes, so the
+30 minutes that CI aims at need a cheaper spectrum record.

@@ -131,3 +131,16 @@ We also ran psrr with 10 samples at the three hot 1.62 V crossings through `run_
 | ff, 85 C, 1.62 V, resistors and capacitors low | 43.3 dB | 41.5 dB, sample 6 without a figure |
 
 Every sample now stays within 11.6 mV of VCM at these crossings. fs and ff at 85 C and 1.62 V still miss, and there the DAC part alone is 45.9 dB (fs, before this change) and 47.9 dB (after), with 10.6 nA/V in phase and 10.3 nA/V in quadrature per cell. The active cascode-gate line is the next step for them.
+
+## After the comparators' offset trim
+
+The psrr bench holds the quantizer for its ladder and load, so the comparators' trim devices and the quantizer's CAL gates changed the order of the mismatch draws, and each sample number names a new draw. The CI run of commit 71d74cc (`.ci/run` on a clean clone here) read:
+
+| corner | worst of 10 | before the trim (CI run of 9af5ef0) |
+|---|---|---|
+| tt | 49.9 dB (sample 4) | 53.8 dB |
+| ss_cold | 47.5 dB (sample 4) | 49.4 dB |
+| ss_hot | 45.5 dB (sample 4) | 49.7 dB |
+| ff_hot | 51.4 dB (sample 6) | 54.1 dB |
+
+Sample 4 is the worst draw at three corners, and at ss_hot it misses the specification's 46 dB by 0.5 dB. The circuit of the first integrator and the bias cell did not change, so the design had less margin over the draws than ten samples showed. The row is listed in signoff/pending. The cure is the one that the crossings already ask for, an active cascode-gate line for the DAC's PMOS sources, so that the supply reaches the unit currents less.

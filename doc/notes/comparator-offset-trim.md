@@ -72,9 +72,31 @@ doc/records/crossings.md predates the trim and was not generated again.
 
 ## Open: the 9 MHz blocker
 
-The blocker run, a 0 dBFS tone at 9 MHz at tt, reads a quantizer-input peak of 120.3 % against the project's 100 % (`signoff sim signoff/hawcen.toml blocker --corner tt`, commit ca4c6c5). The peak, 300 mV, comes within 0.3 us of the tone's onset, and the input stays near 160 mV after it (64 %). The design before the trim read 62.7 % (CI run of commit 9af5ef0). Two scratch clones of ca4c6c5 ran the same bench:
+The blocker row (a 0 dBFS tone at 9 MHz at tt, `signoff sim signoff/hawcen.toml blocker --corner tt`) read 120.3 % at commit ca4c6c5, against 62.7 % before the trim. The first suspect was the trim cascodes. They do leave saturation when a preamp output swings toward VDDA. With comparator 0's input held at +300 mV, pp sits at 1.69 V and pulls sp up from 1.48 to 1.74 V through xmcp, and the units lose their drain voltage. The threshold hardly remembers it, though. Comparator 0 was run alone at code 15 (scratch decks at tt) with its input at the threshold, then 40 ns at +300 mV, then back at the threshold:
 
-- without the trim devices in the comparator: 73.7 %;
-- with the reference select gates replaced by 1 ohm: 69.5 %.
+| return to the threshold | decision error, trim | decision error, trim devices removed |
+|---|---|---|
+| step, 15 ns before the clock edge | 3.1 mV | 3.2 mV |
+| 30 ns ramp, 6 ns before the edge | 2.9 mV | 2.8 mV |
+| step, 3 ns before the edge | 53 mV | 35 mV |
 
-Each change alone brings the figure back under 100 %. The peak sits at the onset, and the loop's trajectory is chaotic (tool notes), so one run of each variant cannot tell a cause from a new trajectory. One candidate was seen in a threshold deck at ff_hot (sample 10, with its searched codes): comparator 0's sp - sn moved from -7 mV with the input at -200 mV to +60 mV at +190 mV. The high side's cascode then leaves saturation, and a comparator's trim current follows where the input has just been. Not fixed; the row is listed in signoff/pending. Next: runs of the blocker over several onset phases, to tell a spread from a shift, then cascode headroom over the preamp's whole swing if the trim is the cause.
+The errors are input-referred. The residue after 15 ns is the preamp's own recovery and is the same with or without the trim. Only a return within a few nanoseconds shows the charge that sp dumps into pp, and the loop never moves the quantizer input that fast (in the blocker runs it moved at most 110 mV in 3 ns and 250 mV in a period, against 490 mV in 1 ns here). In the blocker runs every decision fell within 9.1 mV of the ideal ladder threshold with the trim and within 5.3 mV without it, both well under a tenth of the 62.5 mV step.
+
+The peak itself belongs to the continuous quantizer input between clock edges, where the 9 MHz tone near the signal gain's peak adds to the quantization error. How far it builds depends on the loop's state at the tone's onset. The bench's deck was run in a scratch folder with the tone's delay moved by fractions of the clock period T (15.625 ns), over the first 0.8 us after the onset, so each figure is a lower bound on the bench's 2 us figure (the phase-0 run reproduces 120.26 %, with its peak 293 ns after the onset):
+
+| onset delay | trim | trim devices removed |
+|---|---|---|
+| 0 | 120.3 % | 73.7 % |
+| T/8 | 94.0 % | 64.4 % |
+| T/4 | 84.3 % | 66.4 % |
+| 3T/8 | 60.5 % | 61.3 % |
+| T/2 | 66.4 % | 65.4 % |
+| 5T/8 | 63.8 % | 72.5 % |
+| 3T/4 | 59.4 % | 63.5 % |
+| 7T/8 | 71.6 % | 65.1 % |
+| 9T/8 | 60.3 % | 60.3 % |
+| 5T/4 | 59.7 % | 63.4 % |
+| 11T/8 | 74.4 % | 60.2 % |
+| 3T/2 | 72.1 % | 97.0 % |
+
+The figure at one onset is a draw from a wide distribution, so a single run cannot tell a cause from a new trajectory. Over these twelve onsets the design with the trim reads a median of 69.0 % (59.4 to 120.3 %, two above 90 %), and without the trim devices a median of 64.7 % (60.2 to 97.0 %, one above 90 %). The circuit without the trim reaches 97 % at one onset, so the tail is the loop's own with a full-scale tone at the signal gain's peak, and the phase-0 reading of 62.7 % before the trim says little on its own. The trim may widen it a little, but twelve onsets cannot establish that, and no comparator-level effect at the loop's own slew rates was found that would explain it. The trim is left as it is and the row stays in signoff/pending. Meeting it needs margin in the loop against the onset of an out-of-band full-scale tone, judged over many onsets, and not a single run.
