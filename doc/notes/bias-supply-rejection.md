@@ -144,3 +144,9 @@ The psrr bench holds the quantizer for its ladder and load, so the comparators' 
 | ff_hot | 51.4 dB (sample 6) | 54.1 dB |
 
 Sample 4 is the worst draw at three corners, and at ss_hot it misses the specification's 46 dB by 0.5 dB. The circuit of the first integrator and the bias cell did not change, so the design had less margin over the draws than ten samples showed. The row is listed in signoff/pending. The cure is the one that the crossings already ask for, an active cascode-gate line for the DAC's PMOS sources, so that the supply reaches the unit currents less.
+
+### Attempt: an active cascode-gate line (not adopted)
+
+A first cut of the active line was built in a scratch clone of commit c73f4b0, on the schematic only. A copy of the source unit and its cascode runs at the unit current from vbp, with its drain on a diode near the virtual grounds' level (0.91 V at ss_hot). An NMOS pair with a 10 uA tail and a PMOS mirror compares the copy's source with gp2 and drives vbpc through a follower in its own p-well, tied to its source (with its body at VSS the follower's gain was about 0.85, and the line tracked worse than a fixed gate). gp2 is then read unfiltered, so its sink copy needs the filtered line vbn and a cascode of its own, or gp2 lags VDDA by 13 mV/V at ss_cold. The vbpc filter, its reset bypass and the diode copy go, and the line draws about 24 uA more. Broken at the pair's gate, the line's loop has 24 to 29 dB of gain at 500 kHz and 61 to 66 degrees of phase margin over the four corners.
+
+Without mismatch the bench's figure rose from 58.9, 58.6, 53.7 and 58.7 dB to 65.4, 62.2, 58.6 and 67.6 dB at tt, ss_cold, ss_hot and ff_hot, and sp1's ripple at ss_hot fell from 13.2 to about 3.3 mV/V. The worst of 10 samples (`signoff sim signoff/hawcen.toml psrr --corner C --schematic --samples 10`) read 51.1, 46.1, 47.5 and 52.0 dB. The new devices reorder the draws, and a scratch netlist that kept the draws of the present design read 47.5, 47.2 and 52.7 dB at ss_cold, ss_hot and ff_hot. Most samples gained 1 to 10 dB, but ss_hot sample 8 lost 5.0 dB and ff_hot sample 10 lost 3.8 dB, and the worst samples are held by the code-independent part (46.3 dB at ss_cold), which the line should not reach. How it does was not found. Headroom at ss_cold (53.4 mV for the opamp, 198.0 mV for the DAC), start-up at ss_cold (14.2 us) and loop1 at ff_hot (94.6 and 65.1 degrees) still met their rows. The tone, spectrum and blocker runs, the line's noise and the extracted core were not run, and the layout would need the copy in the unit and cascode rows, a matched pair and the follower in a deep n-well. The line is not in the design until the code-independent loss is understood.
