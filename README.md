@@ -26,8 +26,9 @@ The figures below come from the whole `signoff run signoff/hawcen.toml` of one `
 clean clone of commit 71d74cc, on the schematic netlists with estimated junction areas and wire
 loads (the first integrator's only at its ports, in the top level, because its layout exists).
 That run ended in SIGNOFF FAIL for one row, the supply rejection at ss_hot (45.5 dB in one of ten
-samples), which has since been listed in `signoff/pending`; every other failure was listed, and
-`signoff/integrator1.toml` passed. The first integrator is laid out (`make layout`), and
+samples), which was then listed in `signoff/pending`. The `.ci/run` of commit c73f4b0 gave the
+same figures in every row and ended with exit code 0: SIGNOFF OPEN for hawcen, with every miss
+listed, and SIGNOFF PASS for integrator1. The first integrator is laid out (`make layout`), and
 `signoff run signoff/integrator1.toml` judges its DRC, LVS, extraction and phase margin on the
 extracted netlist; the whole modulator still simulates its schematic. Limits are the
 specification's; "model" marks a figure of the Python model.
@@ -140,25 +141,27 @@ common to all corners with one trim code per corner (`model/centering.py`). It w
 
 The whole-modulator transients (tone, tone_full, blocker, spectrum) run on ngspice's KLU solver
 with a 1 ns step limit; the truncation-error control still takes short steps at the clock and DAC
-edges (`doc/notes/transient-step.md`). The `.ci/run` on a clean clone of commit 71d74cc, with an
-empty HOME, took 101 minutes here, with two to six scratch simulations beside it for most of
-that time. signoff starts the benches in the order of the locked rows, so the model bench's 40
-samples filled the machine first and the spectrum run started at minute 22 and set the end.
-`signoff run signoff/integrator1.toml` takes about 2 minutes after it.
+edges (`doc/notes/transient-step.md`). The `.ci/run` on a clean clone of commit c73f4b0, with an
+empty HOME, took 67 minutes here, with one or two scratch simulations beside it. signoff starts
+the benches in the order of the locked rows, so the model bench's 40 samples fill the machine
+first; the spectrum run started at minute 15 and set the end at minute 66.
+`signoff run signoff/integrator1.toml` takes about 2 minutes after it. The same run of commit
+71d74cc took 101 minutes with two to six scratch simulations beside it, and the same figures: the CPU
+count of a run grows with the machine's load (the spectrum took 4815 s there).
 
-CPU of each run in that CI run (`cpu_s`):
+CPU of each run in the CI run of c73f4b0 (`cpu_s`):
 
 | bench | record | CPU |
 |---|---|---|
-| tone, each corner | reset, 1 µs settling, one 250 kHz period: 334 periods | 1513 to 1772 s |
-| tone_full | as tone, 0 dBFS | 1472 s |
-| blocker | reset, 1 µs settling, 2 µs: 206 periods | 953 s |
-| spectrum | reset, 2 µs settling, 1024 samples: 1166 periods | 4815 s |
-| model, each sample | block runs, offset search, threshold ramp, 2^16 model periods | 148 to 368 s |
+| tone, each corner | reset, 1 µs settling, one 250 kHz period: 334 periods | 1545 to 1696 s |
+| tone_full | as tone, 0 dBFS | 778 s |
+| blocker | reset, 1 µs settling, 2 µs: 206 periods | 553 s |
+| spectrum | reset, 2 µs settling, 1024 samples: 1166 periods | 3033 s |
+| model, each sample | block runs, offset search, threshold ramp, 2^16 model periods | 109 to 341 s |
 
 The comparators' trim made a quantizer period about twice as dear, and the CI run of commit
 7d5b842 did not finish within its 120 minutes. The model bench's threshold ramp now walks
 a window around each ladder tap first and runs its coarse pass only where a threshold lies
 outside (two of the 40 samples here), which took a tt sample from 265 to 160 s of CPU
-(`doc/notes/model-sample-parameters.md`). The spectrum run alone takes about 80 minutes, so the
+(`doc/notes/model-sample-parameters.md`). The spectrum run alone takes about 50 minutes, so the
 30 minutes that CI aims at need a cheaper spectrum record.
