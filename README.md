@@ -106,7 +106,7 @@ Two commands do the main work on a fresh machine, and the others keep records:
 | `make setup tone` | installs the Python packages, builds the logic library for d_cosim, runs the centering, then a -3 dBFS tone through the whole modulator at the typical corner and plots it to `doc/plots/tone_tt.png` |
 | `make setup test` | the unit tests (`python3 -m pytest -q tests`) |
 | `make layout` | draws the first integrator (`layout/integrator1.py`, devices from Magic's generators of the kit) into `build/gds/integrator1.gds` and its picture `doc/plots/integrator1_layout.png` |
-| `make crossings` | runs each block's shortest bench at the crossed corners that the locked set leaves out and writes `doc/records/crossings.md` (about 100 minutes on 3 cores; gates nothing) |
+| `make crossings` | runs each block's shortest bench at the crossed corners that the locked set leaves out and writes `doc/records/crossings.md` (more than an hour on 3 cores; gates nothing) |
 | `make offset-record` | the model's SNDR against comparator offset sigma, `doc/records/offset_seeds.md` (gates nothing) |
 
 CI (`.ci/run`) runs the unit tests and `make all` (logic, layout, centering), then `signoff run`
