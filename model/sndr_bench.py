@@ -122,7 +122,7 @@ def main():
     imp = impairments(loop, parameters, noise, draw_seed(sample, corner_name))
     value = sndr(loop, measured.delay, imp)
     peak = quantizer_peak(loop, measured.delay, imp)
-    errors = 1e3 * (parameters.thresholds_v - md.THRESHOLDS * md.FULL_SCALE_V)
+    errors = 1e3 * (parameters.thresholds_v - sp.nominal_thresholds())
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
 
     print(f"trim_code = {code}")
