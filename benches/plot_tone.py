@@ -10,6 +10,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from benches import modulator as mod
+from measure import spectrum
 from benches.tone import SETTLE_S, TONE_HZ
 
 COLUMNS = ["inp", "inn", "vqp", "vqn", "sum0", "sum1", "sum2", "refp", "refn", "ivdda", "ivddd", "irefp", "irefn"]
@@ -37,13 +38,13 @@ def main(run_folder, picture, vddd=1.8):
 
 
 def spectrum_plot(run_folder, picture, vddd=1.8):
-    """Output spectrum of the spectrum run (1024 periods, Hann window)."""
+    """Output spectrum of the spectrum run, under the measure's window."""
     from benches.spectrum import BAND_BINS, SAMPLES, SETTLE_S as SPECTRUM_SETTLE_S, TONE_BIN
     table = mod.read_table(Path(run_folder) / "spectrum.dat", ["inp", "inn", "sum0", "sum1", "sum2"])
     start = mod.RESET_NS * 1e-9 + SPECTRUM_SETTLE_S
     codes, _ = mod.sample_codes(table, start, SAMPLES, vddd)
     output = (2.0 * codes - 7.0) / 7.0
-    window = np.hanning(SAMPLES)
+    window = spectrum.hann(SAMPLES)
     power = np.abs(np.fft.rfft((output - output.mean()) * window)) ** 2
     power = power / (np.sum(window) / 2) ** 2
     freqs = np.arange(len(power)) / (SAMPLES * mod.PERIOD)

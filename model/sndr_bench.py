@@ -75,15 +75,26 @@ def impairments(loop, sample, noise_rms_v, seed, ripple_v=SUPPLY_RIPPLE_V):
         seed=seed)
 
 
-def tone(loop, length):
+def tone(loop, length, tone_bin=TONE_BIN, samples=SAMPLES):
     amplitude = 0.25 / (loop.i_fs * loop.r_in) * 10 ** (DBFS / 20)
-    return amplitude * np.sin(2 * np.pi * TONE_BIN * np.arange(length) / SAMPLES)
+    return amplitude * np.sin(2 * np.pi * tone_bin * np.arange(length) / samples)
 
 
 def sndr(loop, delay, imp):
     from measure import spectrum
     run = md.simulate_sampled(loop, ce.PERIOD, delay, tone(loop, SAMPLES + SETTLE), imp)
     return spectrum.sndr_db(run.output[SETTLE:], TONE_BIN, BAND_BINS)
+
+
+def sndr_spectrum_record(loop, delay, imp):
+    """The model over the spectrum bench's own record (length, tone bin and start after
+    reset), to set beside the transistors' figure."""
+    from measure import spectrum
+    from benches import modulator as mod, spectrum as bench
+    start = int(round((mod.RESET_NS * 1e-9 + bench.SETTLE_S) / ce.PERIOD))
+    u = tone(loop, start + bench.SAMPLES, bench.TONE_BIN, bench.SAMPLES)
+    run = md.simulate_sampled(loop, ce.PERIOD, delay, u, imp)
+    return spectrum.sndr_db(run.output[start:], bench.TONE_BIN, bench.BAND_BINS)
 
 
 def quantizer_peak(loop, delay, imp):
@@ -121,6 +132,7 @@ def main():
     loop = ce.corner_loop(measured, code, summing, r_g)
     imp = impairments(loop, parameters, noise, draw_seed(sample, corner_name))
     value = sndr(loop, measured.delay, imp)
+    value_record = sndr_spectrum_record(loop, measured.delay, imp)
     peak = quantizer_peak(loop, measured.delay, imp)
     errors = 1e3 * (parameters.thresholds_v - sp.nominal_thresholds())
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
@@ -143,6 +155,7 @@ def main():
     print(f"input_noise_uv = {1e6 * noise:.3f}")
     print(f"quantizer_peak_pct = {100 * peak:.2f}")
     print(f"sndr_db = {value:.3f}")
+    print(f"sndr_spectrum_record_db = {value_record:.3f}")
     print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
     return 0
 

@@ -11,28 +11,68 @@ def tone(n, bin_, amplitude, noise_rms, seed=3):
     return amplitude * np.sin(2 * np.pi * bin_ * k / n) + noise_rms * rng.standard_normal(n)
 
 
-def test_sndr_known_answer():
-    n = 8192
-    amplitude, noise = 1.0, 1e-3
-    x = tone(n, 37, amplitude, noise)
-    # white noise: the band holds band/(n/2) of it
-    band = 256
-    expected = 10 * np.log10((amplitude ** 2 / 2) / (noise ** 2 * band / (n / 2)))
-    assert spectrum.sndr_db(x, 37, band) == pytest.approx(expected, abs=0.5)
+# the records of the spectrum bench (2048 samples, tone at bin 10, 32-bin band) and of the
+# model bench (65536 samples, bin 331, 1024 bins)
+RECORDS = [(2048, 10, 32), (65536, 331, 1024)]
+
+
+def in_band_snr(n, band, amplitude, noise_rms):
+    """White noise: the band holds band/(n/2) of its power."""
+    return 10 * np.log10((amplitude ** 2 / 2) / (noise_rms ** 2 * band / (n / 2)))
+
+
+@pytest.mark.parametrize("n, bin_, band", RECORDS)
+def test_sndr_white_noise_known_answer(n, bin_, band):
+    amplitude, noise = 0.35, 2e-3
+    seeds = range(120) if n < 4096 else range(6)
+    readings = [spectrum.sndr_db(tone(n, bin_, amplitude, noise, seed), bin_, band) for seed in seeds]
+    assert np.mean(readings) == pytest.approx(in_band_snr(n, band, amplitude, noise), abs=0.5)
+
+
+def test_sndr_tone_at_another_bin():
+    n, band = 2048, 32
+    for bin_ in (3, 17, 31):
+        readings = [spectrum.sndr_db(tone(n, bin_, 0.35, 2e-3, seed), bin_, band) for seed in range(120)]
+        assert np.mean(readings) == pytest.approx(in_band_snr(n, band, 0.35, 2e-3), abs=0.5)
 
 
 def test_sndr_sees_a_factor_of_two_in_noise():
-    n = 8192
-    a = spectrum.sndr_db(tone(n, 37, 1.0, 1e-3), 37, 256)
-    b = spectrum.sndr_db(tone(n, 37, 1.0, 2e-3), 37, 256)
+    n, bin_, band = 2048, 10, 32
+    a = np.mean([spectrum.sndr_db(tone(n, bin_, 0.35, 1e-3, s), bin_, band) for s in range(60)])
+    b = np.mean([spectrum.sndr_db(tone(n, bin_, 0.35, 2e-3, s), bin_, band) for s in range(60)])
     assert a - b == pytest.approx(6.02, abs=0.6)
 
 
-def test_sndr_counts_distortion():
-    n = 4096
+@pytest.mark.parametrize("spur_bin", [8, 12])
+def test_sndr_counts_a_spur_beside_the_tone(spur_bin):
+    # a spur 60 dB down, next to the tone's own bins; under the Hann window a sixth of its
+    # power falls in the tone's bin beside it and five sixths in counted bins, which the
+    # measure scales by the 32 band bins over the 28 it counts
+    n, bin_, band = 2048, 10, 32
     k = np.arange(n)
-    x = np.sin(2 * np.pi * 11 * k / n) + 0.01 * np.sin(2 * np.pi * 33 * k / n)
-    assert spectrum.sndr_db(x, 11, 100) == pytest.approx(40.0, abs=0.3)
+    x = 0.35 * np.sin(2 * np.pi * bin_ * k / n) + 0.35e-3 * np.sin(2 * np.pi * spur_bin * k / n + 1.0)
+    expected = 60.0 - 10 * np.log10(5 / 6 * 32 / 28)
+    assert spectrum.sndr_db(x, bin_, band) == pytest.approx(expected, abs=0.05)
+
+
+def test_sndr_counts_distortion_at_the_band_edge():
+    n, bin_, band = 2048, 10, 32
+    k = np.arange(n)
+    x = 0.35 * np.sin(2 * np.pi * bin_ * k / n) + 0.35e-2 * np.sin(2 * np.pi * 30 * k / n)
+    # bins 29 to 31 are all counted
+    assert spectrum.sndr_db(x, bin_, band) == pytest.approx(40.0 - 10 * np.log10(32 / 28), abs=0.05)
+
+
+@pytest.mark.parametrize("n, bin_, band", RECORDS)
+def test_sndr_of_a_clean_tone_is_unbounded(n, bin_, band):
+    # a coherent tone leaks nothing outside its own three bins under the periodic window
+    k = np.arange(n)
+    x = 0.35 * np.sin(2 * np.pi * bin_ * k / n + 0.7) + 1e-9 * np.sin(2 * np.pi * (bin_ + 4) * k / n)
+    assert spectrum.sndr_db(x, bin_, band) > 150.0
+
+
+def test_noise_bins_leave_out_dc_and_the_tone_only():
+    assert list(spectrum.noise_bins(5, 16)) == [2, 3, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16]
 
 
 @pytest.mark.parametrize("bad", [[], np.ones((4, 32)), [1.0, np.nan] * 64])
@@ -41,9 +81,15 @@ def test_sndr_refuses_bad_record(bad):
         spectrum.sndr_db(bad, 5, 20)
 
 
-def test_sndr_refuses_tone_outside_band():
+@pytest.mark.parametrize("bin_", [40, 16, 2, 0])
+def test_sndr_refuses_tone_outside_band(bin_):
     with pytest.raises(MeasurementError):
-        spectrum.sndr_db(tone(1024, 40, 1.0, 1e-3), 40, 20)
+        spectrum.sndr_db(tone(1024, 40, 1.0, 1e-3), bin_, 16)
+
+
+def test_sndr_refuses_band_beyond_nyquist():
+    with pytest.raises(MeasurementError):
+        spectrum.sndr_db(tone(128, 5, 1.0, 1e-3), 5, 65)
 
 
 def test_add_noise():
