@@ -31,10 +31,15 @@ wrdata {data} {' '.join(vectors)}
 quit"""
 
 
+# ngspice cuts the truncation tolerance to 1 for the whole circuit once the deck holds an
+# XSPICE device (the logic's bridges); xtrtol puts it back to 7. Over eight tone onsets and
+# four spectrum records at tt both settings gave the same spread (doc/notes/transient-tolerance.md),
+# at about 0.6 of the CPU.
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set ngbehavior=hsa
+set xtrtol=7
 """
 
 
