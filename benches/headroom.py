@@ -76,7 +76,7 @@ xr2n on mid 0 sky130_fd_pr__res_high_po {R_2}
 
 * DAC code 4 high, 3 low; RST low; the corner's trim code
 * R_g's far ends on their own virtual grounds: it carries no current, as the second integrator is not here
-xdut inp inn vgp vgn op on op on vgn vgp hi hi hi hi 0 0 0 0 0 0 0 hi hi hi {trims} 0 vcm ib1 idacp idacn refx refy vdda 0 integrator1
+xdut inp inn vgp vgn op on op on vgn vgp hi hi hi hi 0 0 0 0 0 0 0 hi hi hi {trims} 0 0 vcm ib1 idacp idacn refx refy vdda 0 integrator1
 
 .nodeset v(servo)=0 v(op)=0.9 v(on)=0.9 v(vgp)=0.9 v(vgn)=0.9
 .control

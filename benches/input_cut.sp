@@ -70,8 +70,8 @@ cwpn opn 0 50f
 cwnn onn 0 50f
 
 * R_g's far ends on their own virtual grounds: it carries no current, as the second integrator is not here
-xdutp inpp innp vgpp vgnp opp onp opp onp vgnp vgpp hil hil hil sel3 0 0 0 0 0 0 selb3 hil hil hil 0 0 0 0 0 hil rst vcm ibp idacpp idacnp refxp refyp vdda 0 integrator1
-xdutn inpn innn vgpn vgnn opn onn opn onn vgnn vgpn hil hil hil sel3 0 0 0 0 0 0 selb3 hil hil hil 0 0 0 0 0 hil rst vcm ibn idacpn idacnn refxn refyn vdda 0 integrator1
+xdutp inpp innp vgpp vgnp opp onp opp onp vgnp vgpp hil hil hil sel3 0 0 0 0 0 0 selb3 hil hil hil 0 0 0 0 0 hil rst rst vcm ibp idacpp idacnp refxp refyp vdda 0 integrator1
+xdutn inpn innn vgpn vgnn opn onn opn onn vgnn vgpn hil hil hil sel3 0 0 0 0 0 0 selb3 hil hil hil 0 0 0 0 0 hil rst rst vcm ibn idacpn idacnn refxn refyn vdda 0 integrator1
 
 .control
 save v(vgpp) v(vgnp) v(opp) v(onp) v(vgpn) v(vgnn) v(opn) v(onn) v(vcm) vmibp#branch vmibn#branch

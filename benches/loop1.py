@@ -48,7 +48,7 @@ cwon on 0 50f
 vhi hi 0 {{vddd}}
 rhi hi hil 50
 * R_g's far ends on their own virtual grounds: it carries no current, as the second integrator is not here
-xdut inp inn vgp vgn op on fp fn vgn vgp {sel} {selb} {trims} 0 vcm ib idacp idacn refx refy vdda 0 integrator1
+xdut inp inn vgp vgn op on fp fn vgn vgp {sel} {selb} {trims} 0 0 vcm ib idacp idacn refx refy vdda 0 integrator1
 
 .nodeset v(servo)=0 v(op)=0.9 v(on)=0.9 v(vgp)=0.9 v(vgn)=0.9
 

@@ -44,7 +44,7 @@ rhi vdda hil 50
 
 * DAC code {CODE_HIGH} high, {7 - CODE_HIGH} low, first integrator out of reset
 xint1 inp inn vg1p vg1n y1p y1n y1p y1n y2p y2n {sel} {selb}
-+ trim0 trim1 trim2 trim3 trim4 trim5 0 vcm ib1 idacp idacn refx refy vdda 0 integrator1 rg_l={params['rg_l']}
++ trim0 trim1 trim2 trim3 trim4 trim5 0 0 vcm ib1 idacp idacn refx refy vdda 0 integrator1 rg_l={params['rg_l']}
 
 * next stage as at the top level; the second integrator is held in reset, so its
 * virtual grounds sit at VCM without a DC servo of their own

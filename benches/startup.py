@@ -79,7 +79,7 @@ vmidacp idacp idacpb 0
 vmidacn idacnb idacn 0
 
 xint1 inp inn vg1p vg1n y1p y1n y1p y1n y2p y2n {sel} {selb}
-+ trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib1 idacp idacn refx refy vdda 0 integrator1 rg_l={params['rg_l']}
++ trim0 trim1 trim2 trim3 trim4 trim5 rst rst vcm ib1 idacp idacn refx refy vdda 0 integrator1 rg_l={params['rg_l']}
 xint2 y1p y1n vg2p vg2n y2p y2n y2p y2n
 + trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib2 vdda 0 integrator2
 xsum y1n y1p y2p y2n {sel} {selb} vqp vqn vdda 0 summing

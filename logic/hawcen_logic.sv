@@ -7,6 +7,10 @@
 // CAL high (the comparators' offset search) holds the pointer and four fixed elements, so
 // that the excess-loop-delay DAC stands still at the shorted quantizer input; the code
 // registers go on, because the search reads the comparators through them.
+//
+// BYPASS shorts the DAC's gate filters. It is high while RST_N is low or CAL is high and for
+// BYPASS_PERIODS falling edges after both have let go, so that the filters take the
+// reference levels of the converting DAC and not those of the DAC under reset.
 
 module hawcen_logic (
     input  logic       clk,
@@ -15,8 +19,11 @@ module hawcen_logic (
     input  logic [6:0] d,
     output logic [6:0] sel,
     output logic [6:0] therm,
-    output logic [2:0] sum
+    output logic [2:0] sum,
+    output logic       bypass
 );
+
+    localparam int BYPASS_PERIODS = 64;
 
     logic [2:0] pointer;
     logic [2:0] count;
@@ -24,6 +31,7 @@ module hawcen_logic (
     logic [2:0] pointer_next;
     logic [13:0] doubled;
     logic [6:0] dwa_sel;
+    logic [6:0] settle_count;
 
     localparam logic [6:0] SEARCH_SEL = 7'b0001111;
 
@@ -58,5 +66,17 @@ module hawcen_logic (
             sum     <= count;
         end
     end
+
+    // DAC gate filters
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            settle_count <= 7'd0;
+        else if (cal)
+            settle_count <= 7'd0;
+        else if (settle_count != 7'(BYPASS_PERIODS))
+            settle_count <= settle_count + 7'd1;
+    end
+
+    assign bypass = !rst_n || cal || settle_count != 7'(BYPASS_PERIODS);
 
 endmodule

@@ -142,7 +142,7 @@ cln on 0 60f"""
 xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 {sources}
 {_servo('op', 'on', 6e-5, '26u')}
-xdut inp inn vgp vgn op on op on vgn vgp {sel} {trims} rst vcm ib1 idacp idacn refx refy vdda 0 integrator1
+xdut inp inn vgp vgn op on op on vgn vgp {sel} {trims} rst rst vcm ib1 idacp idacn refx refy vdda 0 integrator1
 + rg_l={R_G_STUB_LENGTH}
 {loads}
 xrtest rt_a 0 0 sky130_fd_pr__res_high_po w={R_IN_WIDTH} l={R_IN_PART_LENGTH}

@@ -415,7 +415,7 @@ vgn vgn 0 {VCM}
 vin vin_src 0 {VCM}
 rinp vin_src inp 50
 rinn vin_src inn 50
-xdut inp inn vgp vgn op on op on vgn vgp {selects()} trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib1 idacp idacn refx refy vdda 0 integrator1
+xdut inp inn vgp vgn op on op on vgn vgp {selects()} trim0 trim1 trim2 trim3 trim4 trim5 rst rst vcm ib1 idacp idacn refx refy vdda 0 integrator1
 + rg_l={ch.R_G_STUB_LENGTH}
 rl2p op vl 50k
 rl2n on vl 50k
@@ -493,7 +493,7 @@ vmidp vmidp 0 dc {VCM} ac 0
 vmidn vmidn 0 dc {VCM} ac 0
 rsrcp inp_src inp 50
 rsrcn inn_src inn 50
-xdut inp inn vgp vgn op on op on vgn vgp {selects()} trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib1 idacp idacn refx refy vdda 0 integrator1
+xdut inp inn vgp vgn op on op on vgn vgp {selects()} trim0 trim1 trim2 trim3 trim4 trim5 rst rst vcm ib1 idacp idacn refx refy vdda 0 integrator1
 + rg_l={ch.R_G_STUB_LENGTH}
 rl2p op vl 50k
 rl2n on vl 50k

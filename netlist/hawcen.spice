@@ -83,7 +83,7 @@ xbias VREFP VREFN ib1 ib2 ibq idacp idacn refx refy VDDA VSS bias
 
 xint1 INP INN vg1p vg1n y1p y1n y1p y1n y2p y2n
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 selb0 selb1 selb2 selb3 selb4 selb5 selb6
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 rst vcm ib1 idacp idacn refx refy VDDA VSS integrator1 rg_l={rg_l}
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 rst byp vcm ib1 idacp idacn refx refy VDDA VSS integrator1 rg_l={rg_l}
 
 xint2 y1p y1n vg2p vg2n y2p y2n y2p y2n
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 rst vcm ib2 VDDA VSS integrator2
@@ -124,8 +124,9 @@ xq vqp vqn VREFP VREFN ck d0 d1 d2 d3 d4 d5 d6 vcm ibq CAL
 * logic: comparator code in, element selects and output code out
 aain [CAL ck RST_N d6 d5 d4 d3 d2 d1 d0] [dcal dck drst dd6 dd5 dd4 dd3 dd2 dd1 dd0] hawcen_in
 alogic [dcal dck drst dd6 dd5 dd4 dd3 dd2 dd1 dd0]
-+ [dsum2 dsum1 dsum0 dt6 dt5 dt4 dt3 dt2 dt1 dt0 ds6 ds5 ds4 ds3 ds2 ds1 ds0] hawcen_logic
++ [dbyp dsum2 dsum1 dsum0 dt6 dt5 dt4 dt3 dt2 dt1 dt0 ds6 ds5 ds4 ds3 ds2 ds1 ds0] hawcen_logic
 aaout [ds0 ds1 ds2 ds3 ds4 ds5 ds6] [lsel0 lsel1 lsel2 lsel3 lsel4 lsel5 lsel6] hawcen_out
+aabyp [dbyp] [byp] hawcen_out
 aacode [dt0 dt1 dt2 dt3 dt4 dt5 dt6 dsum0 dsum1 dsum2]
 + [THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 SUM0 SUM1 SUM2] hawcen_out
 .model hawcen_in adc_bridge(in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=50p fall_delay=50p)

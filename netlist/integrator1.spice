@@ -103,7 +103,7 @@ xrzb zb OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3.5
 
 .ends ota1
 
-.subckt integrator1 INP INN VGP VGN OP ON FP FN Y2P Y2N SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 RST VCM IB IDACP IDACN REFX REFY VDDA VSS rg_l=880.95
+.subckt integrator1 INP INN VGP VGN OP ON FP FN Y2P Y2N SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 RST BYP VCM IB IDACP IDACN REFX REFY VDDA VSS rg_l=880.95
 
 * input resistors in thirds, 10 squares each, with an anti-alias capacitor across each inner
 * pair of nodes: two poles near 3.6 and 9 MHz, so a 0 dBFS blocker at 9 MHz reaches the loop
@@ -257,19 +257,23 @@ xcfpc VDDA vbpc sky130_fd_pr__cap_mim_m3_1 w=100 l=100  ; 20 pF, so the cascodes
 xrfnc gn1 vbnc VSS sky130_fd_pr__res_high_po w=0.35 l=498  ; 500 kOhm
 xcfnc vbnc VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF
 
-* filter bypass while RST is asserted
-* The filters have time constants of up to 20 us and would take about 100 us to settle.
-* Shorted during reset, the lines follow the references at once and have settled when
-* RST_N goes high. The lines sit mid-supply, so each PMOS switch has its well on the line,
-* away from the body effect.
-xmbpp IDACP rstb vbp vbp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbpn IDACP RST vbp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbpcp gp1 rstb vbpc vbpc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbpcn gp1 RST vbpc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbnp IDACN rstb vbn vbn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; narrow, its gate at VDDA couples into the line
-xmbnn IDACN RST vbn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbncp gn1 rstb vbnc vbnc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbncn gn1 RST vbnc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* filter bypass while BYP is high
+* The filters have time constants of up to 30 us and would take about 100 us to settle.
+* Shorted, the lines follow the references at once. The logic holds BYP for 64 periods
+* after reset, because under reset IDACN sits 2.4 mV and the NMOS cascode generator 12 mV
+* away from their levels while converting, and lines let go with reset carried that error
+* into conversion for 30 us. The lines sit mid-supply, so each PMOS
+* switch has its well on the line, away from the body effect.
+xmbip bypb BYP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbin bypb BYP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmbpp IDACP bypb vbp vbp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbpn IDACP BYP vbp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbpcp gp1 bypb vbpc vbpc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbpcn gp1 BYP vbpc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbnp IDACN bypb vbn vbn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; narrow, its gate at VDDA couples into the line
+xmbnn IDACN BYP vbn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbncp gn1 bypb vbnc vbnc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbncn gn1 BYP vbnc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC
 xdac0 SEL0 SELB0 VGP VGN vbp vbpc vbn vbnc VDDA VSS dac_cell

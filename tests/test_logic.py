@@ -31,18 +31,18 @@ def parse(lines):
             assert m, f"unparsed line {line!r}"
             pre = (m.group(1), m.group(2), m.group(3) == "1")
         elif line.startswith("post "):
-            m = re.fullmatch(r"post therm=([01]{7}) sum=(\d)", line)
+            m = re.fullmatch(r"post therm=([01]{7}) sum=(\d) bypass=([01])", line)
             assert m and pre, f"unparsed line {line!r}"
-            cycles.append((*pre, m.group(1), int(m.group(2))))
+            cycles.append((*pre, m.group(1), int(m.group(2)), m.group(3) == "1"))
     return cycles
 
 
 def test_rtl_matches_model(trace):
     cycles = parse(trace)
     assert len(cycles) == 420
-    assert [c[2] for c in cycles] == [True] * 20 + [False] * 400
+    assert [c[2] for c in cycles] == [True] * 20 + [False] * 180 + [True] * 5 + [False] * 215
     pointer = 0
-    for d, sel, cal, therm, total in cycles:
+    for d, sel, cal, therm, total, _ in cycles:
         count = d.count("1")
         if cal:
             # the offset search: four fixed elements, the pointer held, the code registered
@@ -55,6 +55,14 @@ def test_rtl_matches_model(trace):
         assert total == count
 
 
+def test_filter_bypass_follows_reset_and_cal(trace):
+    assert "reset bypass=1" in trace
+    bypass = [c[5] for c in parse(trace)]
+    # held through CAL and for 64 falling edges after it, at the start and in the middle
+    expected = [True] * (20 + 63) + [False] * (200 - 83) + [True] * (5 + 63) + [False] * (420 - 268)
+    assert bypass == expected
+
+
 def test_bubbles_were_exercised(trace):
     bubbles = [d for d, *_ in parse(trace) if "01" in d]
     assert bubbles, "the stimulus held no bubbled code"
@@ -65,3 +73,5 @@ def test_parser_refuses_garbled_line():
         parse(["pre d=0001111 sel=000111 cal=0"])
     with pytest.raises(AssertionError):
         parse(["pre d=0001111 sel=0001111"])
+    with pytest.raises(AssertionError):
+        parse(["pre d=0001111 sel=0001111 cal=0", "post therm=0001111 sum=4"])

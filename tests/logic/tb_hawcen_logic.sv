@@ -1,6 +1,7 @@
 // Drives the logic with a pseudo-random thermometer code (bubbles included) and prints
 // what it selects after each falling edge, for the Python model to check. CAL is high for
-// the first 20 periods after reset, as in the comparators' offset search.
+// the first 20 periods after reset, as in the comparators' offset search, and again for
+// five periods in the middle.
 `timescale 1ns / 1ps
 module tb_hawcen_logic;
     logic       clk;
@@ -9,10 +10,11 @@ module tb_hawcen_logic;
     logic [6:0] d;
     logic [6:0] sel, therm;
     logic [2:0] sum;
+    logic       bypass;
     logic [15:0] lfsr;
     int          cycle;
 
-    hawcen_logic dut (.clk, .rst_n, .cal, .d, .sel, .therm, .sum);
+    hawcen_logic dut (.clk, .rst_n, .cal, .d, .sel, .therm, .sum, .bypass);
 
     always #7.8125 clk = ~clk;
 
@@ -24,11 +26,13 @@ module tb_hawcen_logic;
         lfsr = 16'hace1;
         cycle = 0;
         repeat (3) @(negedge clk);
+        #1;
+        $display("reset bypass=%b", bypass);
         rst_n = 1'b1;
         repeat (420) begin
             @(posedge clk);
             #1;
-            cal = cycle < 20;
+            cal = cycle < 20 || (cycle >= 200 && cycle < 205);
             cycle = cycle + 1;
             lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
             // mostly clean thermometer codes, every eighth one with a bubble
@@ -40,7 +44,7 @@ module tb_hawcen_logic;
             $display("pre d=%b sel=%b cal=%b", d, sel, cal);
             @(negedge clk);
             #1;
-            $display("post therm=%b sum=%0d", therm, sum);
+            $display("post therm=%b sum=%0d bypass=%b", therm, sum, bypass);
         end
         $finish;
     end
