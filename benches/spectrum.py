@@ -1,4 +1,4 @@
-"""Spectrum bench: SNDR of the whole modulator at -3 dBFS over 1024 clock periods, with
+"""Spectrum bench: SNDR of the whole modulator at -3 dBFS over 2048 clock periods, with
 the thermal and flicker noise of the front end estimated by a .noise run, since the
 devices are silent in a transient."""
 
@@ -9,10 +9,12 @@ import numpy as np
 from measure import sine, spectrum
 from benches import modulator as mod
 
-SAMPLES = 1024
-TONE_BIN = 5                      # 312.5 kHz, coherent with 1024 samples
-BAND_BINS = 16                    # 1 MHz
-SETTLE_S = 2.0e-6                 # the DAC gate filters settle after reset
+# 1024 samples leave 12 noise bins in the band, and the figure of one record then spreads
+# over 4 dB with the tone's phase (doc/notes/spectrum-measure.md)
+SAMPLES = 2048
+TONE_BIN = 10                     # 312.5 kHz, coherent with 2048 samples
+BAND_BINS = 32                    # 1 MHz
+SETTLE_S = 2.0e-6                 # the IP is ready 2 us after RST_N rises (doc/datasheet.md)
 DBFS = -3.0
 
 
@@ -47,7 +49,7 @@ vmidn vmidn 0 dc 0.9
 rsrcp inp_src inp 50
 rsrcn inn_src inn 50
 * R_g's far ends on their own virtual grounds: it carries no current, as the second integrator is not here
-xdut inp inn vgp vgn op on op on vgn vgp {sel} trim0 trim1 trim2 trim3 trim4 trim5 rst vcm ib1 idacp idacn refx refy vdda 0 integrator1
+xdut inp inn vgp vgn op on op on vgn vgp {sel} trim0 trim1 trim2 trim3 trim4 trim5 rst rst vcm ib1 idacp idacn refx refy vdda 0 integrator1
 rl2p op vl 50k
 rl2n on vl 50k
 rlfp op vl 6.8k
