@@ -323,3 +323,77 @@ are from ``signoff sim`` on the schematic unless a row names another run.
        160 s of CPU against 265 s.
      - ``tests/test_sample_parameters.py`` (one pass near the taps, the
        fallback either side); the wall time of ``.ci/run`` in the README.
+
+Cases of the fourth review
+--------------------------
+
+This review read the netlists, benches, model and records of commit 251f817 and its CI run
+against the transistor SNDR row. The figures are from scratch runs of the benches' own decks
+and from ``signoff sim`` at tt on the schematic, as the notes name them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The SNDR measure took the tone's bin and three each side as signal
+       and counted noise only from bin 9 to 16 of the spectrum bench's
+       16-bin band; on white noise it read 3.3 dB high.
+     - serious
+     - Three signal bins, noise from bin 2 to the band edge scaled for the
+       bins left out (``doc/notes/spectrum-measure.md``).
+     - ``tests/test_measure.py`` at both benches' record lengths and bands
+       (white noise, tones at three bins, a spur beside the tone, a factor
+       of two, garbled records).
+   * - 2
+     - The measure's window was the symmetric Hann window, which leaks a
+       coherent tone into the bins two away at -72 dBc for 1024 samples, so
+       a pure tone would read 66.6 dB under the three-bin signal.
+     - serious
+     - The periodic Hann window, in the measure and the spectrum plot.
+     - ``tests/test_measure.py``: a clean tone must read above 150 dB.
+   * - 3
+     - One 1024-sample record holds 12 counted bins; its figure spreads by
+       4 dB with the tone's phase on an unchanged circuit (the model reads
+       66.3 to 73.6 dB over sixteen phases at tt).
+     - moderate
+     - The spectrum record is 2048 samples (28 counted bins); design changes
+       were judged on spectra averaged over several records.
+     - Bench ``spectrum``; the model bench prints
+       ``sndr_spectrum_record_db`` over the same record.
+   * - 4
+     - Under reset the DAC references sit 2.4 mV (IDACN) and 12 mV (NMOS
+       cascode generator) away from their converting levels, and the gate
+       filters let go with reset carried that into conversion: the DAC's
+       gain drifted by 0.5 % over 30 µs.
+     - serious
+     - The logic holds the filter bypass (new pin BYP of the first
+       integrator) for 64 periods after reset and after CAL
+       (``doc/notes/spectrum-settling.md``); the output is valid 1 µs after
+       RST_N rises (datasheet).
+     - ``tests/test_logic.py`` (bypass after reset and after a CAL pulse);
+       a scratch run to 24 µs (tone amplitude within 0.03 %);
+       ``signoff run signoff/integrator1.toml`` (DRC, LVS with the new pin).
+   * - 5
+     - On the honest measure the transistors lost about 5 dB against the
+       model: a flat in-band floor near -78 dBc a bin, from the charge that
+       each DAC cell's steering nodes take when they move by the virtual
+       grounds' difference at a transition; the dummies doubled it.
+     - serious
+     - Steering switches at half width and no sink dummy; the source dummy
+       stays for supply rejection (``doc/notes/spectrum-dac-transitions.md``,
+       four recorded attempts).
+     - Locked rows ``sndr_transistors`` (bench ``spectrum``) and ``psrr``.
+   * - 6
+     - With the logic's XSPICE devices ngspice runs every whole-modulator
+       transient at trtol 1.
+     - moderate
+     - ``set xtrtol=7``, adopted because eight tone onsets and four spectrum
+       phases gave the same spread under both settings
+       (``doc/notes/transient-tolerance.md``).
+     - Benches ``tone``, ``tone_full``, ``blocker``, ``spectrum``.

@@ -21,7 +21,7 @@ same corner; "centering" figures come from `make centering` (build/centering/rep
 | INP, INN | input | 0.9 V common mode, ±0.5 V differential peak is 0 dBFS |
 | VREFP, VREFN | input | reference, 1.025 V and 0.775 V; the ladder spans their difference and the DAC full scale is (VREFP − VREFN)/R_ref |
 | CLK | input | 64 MHz, 50 % duty; comparators decide on the rising edge |
-| RST_N | input | low resets both integrators and holds the DWA pointer; hold it low for at least 15 µs after the supply ramp, because it also bypasses the DAC gate filters for start-up |
+| RST_N | input | low resets both integrators and holds the DWA pointer; hold it low for at least 15 µs after the supply ramp with CLK running, because the DAC gate filters are bypassed for start-up while it is low; the output is valid 64 clock periods (1 µs) after it rises (see Start-up and reset) |
 | TRIM[5:0] | input | capacitor-bank code, static, from the trim table |
 | CAL | input | high holds both integrators in reset and puts the quantizer into its offset search: inputs shorted, every comparator's references on VCM, so THERM shows each comparator's decision at zero input; low in operation |
 | CTRIMk[4:0], k = 0 to 6 | input | comparator k's offset trim code, static, from the offset search; 16 is balanced, and each step up lowers the comparator's threshold by about 1.2 mV (range about ±19 mV at tt) |
@@ -47,6 +47,12 @@ R_in in the first integrator, so the signal gain R_ref/R_in holds over the resis
 The loop's NTF has optimised zeros and an out-of-band gain of 1.85, chosen by the centering as
 the lowest J + 3Q among the NTFs whose continuous quantizer input stays under 90 % of the ladder
 and whose integrators stay within 0.6 V differential at -3 dBFS at every corner (model).
+
+## Start-up and reset
+
+The DAC's gate lines are filtered at 16 kHz, with time constants of up to 30 µs, and a filter bypass shorts them to their references. The logic drives the bypass (BYPASS) high while RST_N is low or CAL is high and for 64 falling clock edges after both have let go. Under reset the DAC references sit a few millivolts away from their levels while converting (IDACN 2.4 mV, the NMOS cascode generator 12 mV at tt), so the loop converts with the lines shorted for those 64 periods and the filters take the references' converting levels when the bypass opens. Without that, the DAC's gain drifted by 0.5 % over the first 30 µs (doc/notes/spectrum-settling.md).
+
+The output is valid once BYPASS falls, 1 µs after RST_N rises at 64 MHz. In a scratch run of the spectrum deck at tt to 24 µs (schematic), the output tone's amplitude stayed within 0.03 % from 0.3 µs after RST_N on, and the source and sink gate lines started within 0.11 mV of their final levels. The spectrum bench starts its record 2 µs after RST_N and the tone bench 1 µs after.
 
 ## Comparator offset search
 
