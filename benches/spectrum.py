@@ -14,7 +14,7 @@ from benches import modulator as mod
 SAMPLES = 2048
 TONE_BIN = 10                     # 312.5 kHz, coherent with 2048 samples
 BAND_BINS = 32                    # 1 MHz
-SETTLE_S = 2.0e-6                 # the IP is ready 2 us after RST_N rises (doc/datasheet.md)
+SETTLE_S = 2.0e-6                 # a microsecond after the IP is ready (doc/datasheet.md)
 DBFS = -3.0
 
 

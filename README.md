@@ -22,62 +22,71 @@ code differs between corners.
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/hawcen.toml` of one `.ci/run` on a
-clean clone of commit 71d74cc, on the schematic netlists with estimated junction areas and wire
-loads (the first integrator's only at its ports, in the top level, because its layout exists).
-That run ended in SIGNOFF FAIL for one row, the supply rejection at ss_hot (45.5 dB in one of ten
-samples), which was then listed in `signoff/pending`. The `.ci/run` of commit c73f4b0 gave the
-same figures in every row and ended with exit code 0: SIGNOFF OPEN for hawcen, with every miss
-listed, and SIGNOFF PASS for integrator1. The first integrator is laid out (`make layout`), and
-`signoff run signoff/integrator1.toml` judges its DRC, LVS, extraction and phase margin on the
-extracted netlist; the whole modulator still simulates its schematic. Limits are the
-specification's; "model" marks a figure of the Python model.
+The figures below come from one `.ci/run` on a clean clone of commit 27859b6, with an empty
+HOME, on the 8-core machine: the whole `signoff run signoff/hawcen.toml` on the schematic
+netlists with estimated junction areas and wire loads (the first integrator's only at its ports,
+in the top level, because its layout exists). It exited 0 in 32 minutes: SIGNOFF OPEN for
+hawcen, every miss listed in `signoff/pending`, and SIGNOFF PASS for integrator1. The first
+integrator is laid out (`make layout`), and `signoff run signoff/integrator1.toml` judges its DRC,
+LVS, extraction and phase margin on the extracted netlist; the whole modulator still simulates
+its schematic. Limits are the specification's; "model" marks a figure of the Python model.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| SNDR with every impairment, worst of 10 samples (sndr) | ≥ 64 dB | 66.83 | 67.54 | 67.19 | 67.11 | model, each sample's own trimmed thresholds, DAC units and supply coupling |
-| SNDR, -3 dBFS, whole modulator (sndr_transistors) | ≥ 66 dB | 67.0 | | | | transistors, spectrum bench, with the front end's noise from .noise |
-| continuous quantizer-input peak, -3 dBFS (quantizer_range) | ≤ 100 % | 83.8 | 77.8 | 72.2 | 68.3 | transistors, tone bench |
+| SNDR with every impairment, worst of 10 samples (sndr) | ≥ 64 dB | 67.25 | 66.85 | 66.98 | 67.34 | model, each sample's own trimmed thresholds, DAC units and supply coupling |
+| SNDR, -3 dBFS, whole modulator (sndr_transistors) | ≥ 66 dB | 67.69 | | | | transistors, spectrum bench (2048 samples), with the front end's noise from .noise |
+| continuous quantizer-input peak, -3 dBFS (quantizer_range) | ≤ 100 % | 77.7 | 74.7 | 83.0 | 83.4 | transistors, tone bench |
 | longest full-scale run (full_scale_run) | ≤ 4 | 0 | 0 | 0 | 0 | transistors, tone bench |
-| tone gain error (tone_gain) | ≤ 3 % | 0.92 | 1.22 | 0.93 | 0.78 | transistors, tone bench |
-| power while converting (power) | ≤ 7.5 mW | 3.51 | 2.33 | 3.10 | 5.23 | transistors, tone bench; the logic in d_cosim draws none (not yet estimated) |
-| supply rejection at 500 kHz, worst of 10 samples (psrr) | ≥ 46 dB | 49.9 | 47.5 | **45.5** | 51.4 | schematic, psrr bench with the bias cell; ss_hot unmet and listed |
-| phase margin, first opamp, differential (pm_diff) | ≥ 55° | 106.4 | 119.2 | 118.0 | 94.6 | schematic, loop1 at the corner's trim code; 109.8, 121.8, 121.2 and 98.3 extracted (`signoff run signoff/integrator1.toml` of the same CI run) |
-| phase margin, first opamp, common mode (pm_cmfb) | ≥ 50° | 67.2 | 69.2 | 69.5 | 65.1 | schematic, loop1 at the corner's trim code |
+| tone gain error (tone_gain) | ≤ 3 % | 0.28 | 0.19 | 0.82 | 0.47 | transistors, tone bench |
+| power while converting (power) | ≤ 7.5 mW | 3.51 | 2.32 | 3.10 | 5.22 | transistors, tone bench; the logic in d_cosim draws none (not yet estimated) |
+| supply rejection at 500 kHz, worst of 10 samples (psrr) | ≥ 46 dB | 46.8 | **43.4** | 46.2 | 49.0 | schematic, psrr bench with the bias cell; ss_cold unmet and listed |
+| phase margin, first opamp, differential (pm_diff) | ≥ 55° | 106.2 | 119.2 | 117.8 | 94.5 | schematic, loop1 at the corner's trim code; 113.2, 124.7, 124.1 and 102.3 extracted (`signoff run signoff/integrator1.toml` of the same CI run) |
+| phase margin, first opamp, common mode (pm_cmfb) | ≥ 50° | 67.1 | 69.1 | 69.4 | 64.9 | schematic, loop1 at the corner's trim code |
 | phase margin, second opamp (pm2_diff, pm2_cmfb) | ≥ 55°, ≥ 50° | 86.1, 75.1 | 88.3, 78.8 | 88.0, 76.8 | 83.4, 71.1 | schematic, loop2 with the bias cell |
 | DAC reference loop margin (reference_pm) | ≥ 50° | 68.0 | 71.0 | 70.6 | 66.8 | schematic, reference |
-| bias start-up with its real loads (startup) | ≤ 50 µs | 9.1 | 14.4 | 11.6 | 8.1 | schematic, startup; RST_N held low for 20 µs |
+| bias start-up with its real loads (startup) | ≤ 50 µs | 9.1 | 18.8 | 11.6 | 8.3 | schematic, startup; RST_N held low for 20 µs |
 | comparator delay, 10 mV (comparator_delay) | ≤ 2 ns | | 0.75 | 1.01 | | schematic, comparator with the bias cell |
 | comparator offset sigma, 30 samples, trim at code 16 (comparator_offset) | ≤ 20 mV | 3.69 | | | | schematic, offset with the bias cell |
 | jitter code against its closed form and the cited figures | ≤ 5 %, ≤ 10 % | 0.29, 0.32, 0.10 | | | | model, jitter bench |
 
 The project's own rows: the smallest vds - vdsat of the first opamp's signal path over a 0.6 V
 differential output swing is 79, 53, 80 and 106 mV at the four corners, and of the DAC's unit and
-cascode devices 148, 191, 134 and 102 mV (headroom, limit 50 mV). With the input cut at ss_cold and
-ff_hot the virtual-ground common mode stays within 18 and 25 mV of 0.9 V, the output common
-mode within 7 and 10 mV, the input pair's current within 3.2 and 7.1 % and IB1 within
-0.3 and 0.2 % (input_cut). A 0 dBFS tone at 250 kHz peaks the quantizer input at
-93.5 % with runs of at most two full-scale codes (tone_full, tt). A 0 dBFS tone at 9 MHz peaks
-it at 120.3 % (blocker, tt), against the project's 100 %, and the row is listed. That figure is
-one draw from a wide spread: with the tone's onset moved in eighths of a clock period, twelve
-scratch runs read 59.4 to 120.3 %, and twelve without the comparators' trim devices 60.2 to
-97.0 % (`doc/notes/comparator-offset-trim.md`).
+cascode devices 148, 184, 133 and 102 mV (headroom, limit 50 mV). With the input cut at ss_cold and
+ff_hot the virtual-ground common mode stays within 17 and 19 mV of 0.9 V, the output common
+mode within 6 and 8 mV, the input pair's current within 1.5 and 2.7 % and IB1 within
+0.07 and 0.05 % (input_cut). A 0 dBFS tone at 250 kHz peaks the quantizer input at
+94.5 % with runs of at most two full-scale codes (tone_full, tt). A 0 dBFS tone at 9 MHz peaks
+it at 71.4 % (blocker, tt). That figure is one onset of the tone: on the design before this one,
+twelve scratch runs with the onset moved in eighths of a clock period read 59.4 to 120.3 %
+(`doc/notes/comparator-offset-trim.md`), so the margin against the onset stays listed in
+`signoff/pending`.
 
-The spectrum run (sndr_transistors) reads 67.0 dB at tt (68.0 dB from the transient
-alone). With the earlier retiming flip-flop, whose QB came from one inverter and Q from two, it
-read 51.8 dB, set by a second harmonic at -52 dBc that came with the top level's estimated wire
-loads on the select lines. Each flip-flop now has matched paths for D and its complement and
-ends in cross-coupled NOR gates, so both switches of a DAC cell conduct through every transition
-in either direction, and the second harmonic is at -81 dBc. The figure moves by 1 to 3 dB with
-small changes of the loop (`doc/notes/spectrum-sndr.md`), so the margin is thin.
+The spectrum run (sndr_transistors) reads 67.69 dB at tt, 68.81 dB from the transient alone,
+over 2048 samples from 2 µs after RST_N with the noise counted in every in-band bin outside the
+tone's three (`doc/notes/spectrum-measure.md`). The measure of earlier revisions counted only the
+upper half of the band through a leaky window and read the same records 2 to 4 dB high. On the
+honest measure the design of commit 251f817 read 65.1 dB: the DAC cells' steering nodes, moved by
+the virtual grounds' difference at every transition, left a flat in-band floor near -78 dBc a
+bin. The steering switches are now at half width and the sink has no dummy
+(`doc/notes/spectrum-dac-transitions.md`), and the gate-filter bypass is held by the logic for
+64 periods after reset, so the DAC's gain no longer drifts after reset
+(`doc/notes/spectrum-settling.md`). One record's figure spreads with the tone's phase: three
+more 1024-sample records of the same design read 69.10, 64.05 and 65.64 dB from the transient,
+65.80 dB averaged, and the model over the spectrum bench's record reads 65.8 to 69.7 dB over its
+10 samples at tt (`sndr_spectrum_record_db`, same CI run). The row's margin is within that
+spread.
 
 Each comparator has a five-bit offset trim, and CAL and CTRIM pins for a search at zero input
 that the SoC runs (doc/datasheet.md, "Comparator offset search"). The model bench runs that
 search for every mismatch sample. Before the trim, one sample (a comparator draw with uneven
-steps beside mid-scale) read 63.1 dB. With it the 40 samples read 66.83 to 69.12 dB
-(`doc/notes/model-sndr-offset-draw.md`). The trim's devices also changed the order of the
-mismatch draws in the supply-rejection bench, and its new sample 4 reads 45.5 dB at ss_hot,
-0.5 dB short (`doc/notes/bias-supply-rejection.md`).
+steps beside mid-scale) read 63.1 dB (`doc/notes/model-sndr-offset-draw.md`). With it the 40
+samples read 66.85 to 69.47 dB on the present measure in the CI run above.
+
+The supply rejection misses 46 dB in three of the ten samples at ss_cold (43.4 dB at worst). Before
+the DAC's steering switches were halved and its sink dummy removed, the worst samples read 49.9,
+47.5, 45.5 and 51.4 dB at the four corners; the change removes devices from every cell, which
+reorders the bench's mismatch draws, so the two sets are not the same draws
+(`doc/notes/spectrum-dac-transitions.md`, `doc/notes/bias-supply-rejection.md`).
 
 The stretch rows are missed: SNDR 70 dB (model) and supply rejection 55 dB (schematic).
 
@@ -140,28 +149,20 @@ common to all corners with one trim code per corner (`model/centering.py`). It w
 ## Run time
 
 The whole-modulator transients (tone, tone_full, blocker, spectrum) run on ngspice's KLU solver
-with a 1 ns step limit; the truncation-error control still takes short steps at the clock and DAC
-edges (`doc/notes/transient-step.md`). The `.ci/run` on a clean clone of commit c73f4b0, with an
-empty HOME, took 67 minutes here, with one or two scratch simulations beside it. signoff starts
-the benches in the order of the locked rows, so the model bench's 40 samples fill the machine
-first; the spectrum run started at minute 15 and set the end at minute 66.
-`signoff run signoff/integrator1.toml` takes about 2 minutes after it. The same run of commit
-71d74cc took 101 minutes with two to six scratch simulations beside it, and the same figures: the CPU
-count of a run grows with the machine's load (the spectrum took 4815 s there).
+with a 1 ns step limit, and with `set xtrtol=7`, which undoes ngspice's cut of the truncation
+tolerance to 1 for decks that hold XSPICE devices; eight tone onsets and four spectrum phases
+gave the same spread under both settings (`doc/notes/transient-tolerance.md`,
+`doc/notes/transient-step.md`). The `.ci/run` on a clean clone of commit 27859b6, with an empty
+HOME and nothing else running, took 32 minutes on 8 cores. The hawcen spec phase took 1450 s of
+wall time.
 
-CPU of each run in the CI run of c73f4b0 (`cpu_s`):
+CPU of each run in that CI run (`cpu_s`):
 
 | bench | record | CPU |
 |---|---|---|
-| tone, each corner | reset, 1 µs settling, one 250 kHz period: 334 periods | 1545 to 1696 s |
-| tone_full | as tone, 0 dBFS | 778 s |
-| blocker | reset, 1 µs settling, 2 µs: 206 periods | 553 s |
-| spectrum | reset, 2 µs settling, 1024 samples: 1166 periods | 3033 s |
-| model, each sample | block runs, offset search, threshold ramp, 2^16 model periods | 109 to 341 s |
+| tone, each corner | reset, 1 µs settling, one 250 kHz period: 334 periods | 184 to 226 s |
+| tone_full | as tone, 0 dBFS | 170 s |
+| blocker | reset, 1 µs settling, 2 µs: 206 periods | 113 s |
+| spectrum | reset, 2 µs settling, 2048 samples: 2190 periods | 1184 s |
+| model, each sample | block runs, offset search, threshold ramp, 2^16 model periods | 48 to 112 s, 2219 s over the 40 |
 
-The comparators' trim made a quantizer period about twice as dear, and the CI run of commit
-7d5b842 did not finish within its 120 minutes. The model bench's threshold ramp now walks
-a window around each ladder tap first and runs its coarse pass only where a threshold lies
-outside (two of the 40 samples here), which took a tt sample from 265 to 160 s of CPU
-(`doc/notes/model-sample-parameters.md`). The spectrum run alone takes about 50 minutes, so the
-30 minutes that CI aims at need a cheaper spectrum record.

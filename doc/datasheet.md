@@ -107,15 +107,16 @@ one period of a -3 dBFS, 250 kHz tone, from reset (bench tone, tt, schematic).
 
 ![Output spectrum at typical](plots/spectrum_tt.png)
 
-The output spectrum of the spectrum run at typical: 1024 samples of the output code, Hann
-window, -3 dBFS at 312.5 kHz (bench spectrum, tt, schematic). The dashed line is the band edge.
-The two plots come from the tone and spectrum runs of the `.ci/run` at commit 71d74cc (`python3 -m
-benches.plot_tone` and `python3 -m benches.plot_tone spectrum` on their run folders). The
-spectrum reads 67.0 dB with the front end's noise.
+The output spectrum of the spectrum run at typical: 2048 samples of the output code from 2 µs
+after RST_N, periodic Hann window, -3 dBFS at 312.5 kHz (bench spectrum, tt, schematic). The
+dashed line is the band edge. The two plots come from the tone and spectrum runs of the
+`.ci/run` on a clean clone of commit 27859b6 (`python3 -m benches.plot_tone` and
+`python3 -m benches.plot_tone spectrum` on their run folders). The spectrum reads 68.81 dB from
+the transient and 67.69 dB with the front end's noise.
 
 ![First integrator layout](plots/integrator1_layout.png)
 
-The layout of the first integrator, 967 by 523 µm (`make layout`). Devices stand in six rows,
+The layout of the first integrator, 966 by 517 µm (`make layout`). Devices stand in six rows,
 and each terminal goes to a horizontal track of its net. Row 0 holds the opamp's unit tails and
 load bias in one line, the line of R_in and R_ref, the input pair and the C1 bank's mirrored
 halves; row 1 the DAC switches and R_g's segments. The virtual grounds and the feedback nodes
@@ -125,44 +126,48 @@ KLayout's DRC and matches the schematic in netgen (`signoff run signoff/integrat
 
 ## Performance
 
-Figures from the whole `signoff run signoff/hawcen.toml` of the `.ci/run` at commit 71d74cc
-(schematic netlists, transistors unless marked model).
+Figures from the whole `signoff run signoff/hawcen.toml` of the `.ci/run` on a clean clone of
+commit 27859b6 (schematic netlists, transistors unless marked model).
 
 | parameter | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| SNDR at -3 dBFS, model with jitter, each sample's trimmed thresholds, DAC units and supply coupling, worst of 10 | 66.83 dB | 67.54 dB | 67.19 dB | 67.11 dB | ≥ 64 dB |
-| SNDR at -3 dBFS, whole modulator on transistors (spectrum) | 67.0 dB | | | | ≥ 66 dB |
-| front-end noise in 1 MHz, input-referred, .noise with flicker | 48.3 to 49.6 µV | 49.8 to 51.4 µV | 56.0 to 57.3 µV | 46.2 to 47.3 µV | |
-| quantizer-input peak at -3 dBFS, continuous | 83.8 % | 77.8 % | 72.2 % | 68.3 % | ≤ 100 % |
-| gain error at 250 kHz | 0.92 % | 1.22 % | 0.93 % | 0.78 % | ≤ 3 % |
-| power | 3.51 mW | 2.33 mW | 3.10 mW | 5.23 mW | ≤ 7.5 mW at tt |
-| supply rejection at 500 kHz, worst of 10 samples | 49.9 dB | 47.5 dB | 45.5 dB | 51.4 dB | ≥ 46 dB (unmet at ss_hot, listed) |
+| SNDR at -3 dBFS, model with jitter, each sample's trimmed thresholds, DAC units and supply coupling, worst of 10 | 67.25 dB | 66.85 dB | 66.98 dB | 67.34 dB | ≥ 64 dB |
+| SNDR at -3 dBFS, whole modulator on transistors (spectrum, 2048 samples) | 67.69 dB | | | | ≥ 66 dB |
+| front-end noise in 1 MHz, input-referred, .noise with flicker, over the model bench's 10 samples | 48.3 to 49.5 µV | 49.8 to 51.4 µV | 55.9 to 57.3 µV | 46.2 to 47.2 µV | |
+| quantizer-input peak at -3 dBFS, continuous | 77.7 % | 74.7 % | 83.0 % | 83.4 % | ≤ 100 % |
+| gain error at 250 kHz | 0.28 % | 0.19 % | 0.82 % | 0.47 % | ≤ 3 % |
+| power | 3.51 mW | 2.32 mW | 3.10 mW | 5.22 mW | ≤ 7.5 mW at tt |
+| supply rejection at 500 kHz, worst of 10 samples | 46.8 dB | 43.4 dB | 46.2 dB | 49.0 dB | ≥ 46 dB (unmet at ss_cold, listed) |
 | reference pin current (each) | 0.78 µA | 0.72 µA | 0.68 µA | 0.87 µA | design target ≤ 1 µA |
-| 0 dBFS at 9 MHz, quantizer-input peak | 120.3 % | | | | project's ≤ 100 % (unmet, listed) |
+| 0 dBFS at 9 MHz, quantizer-input peak, one onset | 71.4 % | | | | project's ≤ 100 % |
 
 The power does not include the DWA logic, which runs inside d_cosim and draws no supply
 current in the simulation; the estimate from the hardened logic will be added with the flow.
 Before the comparators' offset trim, the model's SNDR missed 64 dB in one mismatch sample, a
 comparator draw with uneven steps beside mid-scale (doc/notes/model-sndr-offset-draw.md). The SNDR
-of the whole modulator on transistors meets its limit by 1.0 dB; it moves by 1 to 3 dB with
-small changes of the loop (doc/notes/spectrum-sndr.md).
+of the whole modulator on transistors counts the noise in every in-band bin outside the tone's
+three. It meets its limit by 1.7 dB in the bench's record, but one record's figure spreads with
+the tone's phase: three 1024-sample records of the same design at other phases read 69.10, 64.05
+and 65.64 dB from the transient, and the model reads 65.8 to 69.7 dB over the same record in its
+10 samples at tt (doc/notes/spectrum-dac-transitions.md).
 
 ## Known limitations
 
 - The comparators' offset search is the SoC's: this IP brings the pins and the procedure, and
   its own logic does not run it (doc/notes/offset-search-in-logic.md).
-- A 0 dBFS tone at 9 MHz peaks the quantizer input at 120.3 % right after its onset in the
-  blocker run. The peak depends on the loop's state at the onset: over twelve onsets it reads
-  59.4 to 120.3 % (doc/notes/comparator-offset-trim.md).
+- A 0 dBFS tone at 9 MHz peaks the quantizer input at 71.4 % after its onset in the blocker
+  run. The peak depends on the loop's state at the onset: over twelve onsets the design before
+  the present DAC cell read 59.4 to 120.3 % (doc/notes/comparator-offset-trim.md), and the
+  present design has been run at one onset only.
 - The offset trim's step follows IB and the preamp, about 1.0 mV at ss, -40 C and 1.7 mV at ff,
   85 C, so the search reaches -14.3 mV below the balance at the slow cold corner, 3.7 times the
   offset sigma there (doc/notes/comparator-offset-trim.md).
-- The supply rejection misses 46 dB in one of ten mismatch samples at ss_hot (45.5 dB)
-  (doc/notes/bias-supply-rejection.md).
+- The supply rejection misses 46 dB in three of ten mismatch samples at ss_cold (43.4 dB at
+  worst) (doc/notes/spectrum-dac-transitions.md, doc/notes/bias-supply-rejection.md).
 - The supply rejection misses 46 dB at fs and ff at 85 C and 1.62 V (44.3 and 43.3 dB), where
   the DAC's PMOS source half sets it (doc/notes/bias-supply-rejection.md).
-- The SNDR of the whole modulator on transistors (67.0 dB at tt) has 1.0 dB of margin, and
-  it was run at tt only.
+- The SNDR of the whole modulator on transistors (67.69 dB at tt) has 1.7 dB of margin in one
+  record, less than the spread between records, and it was run at tt only.
 - The first integrator's virtual grounds carry 166 and 174 fF of wiring in its layout, and the
   whole modulator is still simulated with the schematic. The DAC array is drawn in
   one-dimensional lines.

@@ -38,9 +38,9 @@ The sink's steering node sees no supply through a junction, so its dummy goes. T
 | run | SNDR, transient | with the front end's noise | supply rejection at ss_hot, 10 samples |
 |---|---|---|---|
 | attempt 4 with the bypass and its own centering, spectrum bench (2048 samples) | 69.14 dB | 67.95 dB | 38.8 to 44.6 dB |
-| the fix, spectrum bench (2048 samples, `signoff sim signoff/hawcen.toml spectrum --corner tt` in a scratch copy of the working tree) | 68.81 dB | 67.69 dB | 46.2 to 59.6 dB |
+| the fix, spectrum bench (2048 samples; `signoff sim signoff/hawcen.toml spectrum --corner tt` in a scratch copy of the working tree, and the same figures in the CI run of commit 27859b6) | 68.81 dB | 67.69 dB | 46.2 to 59.6 dB |
 | the fix, three more records of 1024 samples at 40, 80 and 120 degrees, averaged | 65.80 dB | | |
 
 The three extra records read 69.10, 64.05 and 65.64 dB one by one; their averaged floor in bins 7 to 11 is -84 to -95 dBc, near the ideal cell's, while bins 12 to 16 (-71 to -83 dBc) carry more of the shaped quantization noise than the model's. The row's figure of one record therefore stands about 1.7 dB over the limit, which is within the spread of a record, so the margin is thin.
 
-The supply rejection over the four corners with this fix reads 46.8, 43.4, 46.2 and 49.0 dB at tt, ss_cold, ss_hot and ff_hot, worst of 10 samples each (`signoff sim signoff/hawcen.toml psrr` on the working tree). Before it the worst were 49.9, 47.5, 45.5 and 51.4 dB. Removing devices from every cell reorders the bench's mismatch draws, so the samples before and after are not the same draws, and how much of the loss at ss_cold is the design's was not separated. The row stays listed.
+The supply rejection over the four corners with this fix reads 46.8, 43.4, 46.2 and 49.0 dB at tt, ss_cold, ss_hot and ff_hot, worst of 10 samples each (CI run of commit 27859b6). Before it the worst were 49.9, 47.5, 45.5 and 51.4 dB. Removing devices from every cell reorders the bench's mismatch draws, so the samples before and after are not the same draws, and how much of the loss at ss_cold is the design's was not separated. The row stays listed.

@@ -54,4 +54,4 @@ Full spectrum runs at tt (`signoff sim signoff/hawcen.toml spectrum --corner tt`
 The harmonic columns come from a scratch script (Hann window, three bins each), the SNDR columns from the bench. Between the second and the last row the first opamp got its unit tails and larger CMFB pair, the DAC its stiffer gate lines, and R_ref and R_g moved into the first integrator, with the centering fitted again; the third harmonic fell by 7 dB. Which of these moved it was not traced. Note that the figure moves by 1 to 3 dB with changes that leave the block figures almost alone (the matched flip-flop lost 2.5 dB when its centering was fitted again, and the select lines' loads are worth 2 dB), so the 1.3 dB of margin is thin.
 
 ## Where it stands
-The row is met on the schematic. The figure is sensitive to the select lines' edges and to small changes of the centering, so it must be run again after every change to the loop, and once the modulator runs on the extracted core.
+The figures in this note were read with the earlier measure, which counted only bins 9 to 16 of the 16-bin band through a symmetric window and read the same records 2 to 4 dB higher than the present one (doc/notes/spectrum-measure.md). The differences between the runs of one table still hold, but none of their absolute figures can be set against the 66 dB limit. The present state of the row is in doc/notes/spectrum-dac-transitions.md.
