@@ -80,21 +80,18 @@ def tone(loop, length, tone_bin=TONE_BIN, samples=SAMPLES):
     return amplitude * np.sin(2 * np.pi * tone_bin * np.arange(length) / samples)
 
 
-def sndr(loop, delay, imp):
+def sndr(loop, delay, imp, settle=SETTLE, samples=SAMPLES, tone_bin=TONE_BIN, band_bins=BAND_BINS):
     from measure import spectrum
-    run = md.simulate_sampled(loop, ce.PERIOD, delay, tone(loop, SAMPLES + SETTLE), imp)
-    return spectrum.sndr_db(run.output[SETTLE:], TONE_BIN, BAND_BINS)
+    run = md.simulate_sampled(loop, ce.PERIOD, delay, tone(loop, samples + settle, tone_bin, samples), imp)
+    return spectrum.sndr_db(run.output[settle:], tone_bin, band_bins)
 
 
 def sndr_spectrum_record(loop, delay, imp):
     """The model over the spectrum bench's own record (length, tone bin and start after
     reset), to set beside the transistors' figure."""
-    from measure import spectrum
     from benches import modulator as mod, spectrum as bench
     start = int(round((mod.RESET_NS * 1e-9 + bench.SETTLE_S) / ce.PERIOD))
-    u = tone(loop, start + bench.SAMPLES, bench.TONE_BIN, bench.SAMPLES)
-    run = md.simulate_sampled(loop, ce.PERIOD, delay, u, imp)
-    return spectrum.sndr_db(run.output[start:], bench.TONE_BIN, bench.BAND_BINS)
+    return sndr(loop, delay, imp, start, bench.SAMPLES, bench.TONE_BIN, bench.BAND_BINS)
 
 
 def quantizer_peak(loop, delay, imp):

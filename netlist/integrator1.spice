@@ -262,8 +262,8 @@ xcfnc vbnc VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF
 * Shorted, the lines follow the references at once. The logic holds BYP for 64 periods
 * after reset, because under reset IDACN sits 2.4 mV and the NMOS cascode generator 12 mV
 * away from their levels while converting, and lines let go with reset carried that error
-* into conversion for 30 us. The lines sit mid-supply, so each PMOS
-* switch has its well on the line, away from the body effect.
+* into conversion for 30 us. The lines sit mid-supply, so each PMOS switch has its well on
+* the line, away from the body effect.
 xmbip bypb BYP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbin bypb BYP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmbpp IDACP bypb vbp vbp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
