@@ -24,7 +24,7 @@ same corner; "centering" figures come from `make centering` (build/centering/rep
 | RST_N | input | low resets both integrators and holds the DWA pointer; hold it low for at least 15 µs after the supply ramp with CLK running, because the DAC gate filters are bypassed for start-up while it is low; the output is valid 64 clock periods (1 µs) after it rises (see Start-up and reset) |
 | TRIM[5:0] | input | capacitor-bank code, static, from the trim table |
 | CAL | input | high holds both integrators in reset and puts the quantizer into its offset search: inputs shorted, every comparator's references on VCM, so THERM shows each comparator's decision at zero input; low in operation |
-| CTRIMk[4:0], k = 0 to 6 | input | comparator k's offset trim code, static, from the offset search; 16 is balanced, and each step up lowers the comparator's threshold by about 1.2 mV (range about ±19 mV at tt) |
+| CTRIMk[4:0], k = 0 to 6 | input | comparator k's offset trim code, static, from the offset search; 16 is balanced, and each step up lowers the comparator's threshold; at the outermost thresholds (d0 and d6) a step is about 1.2 mV and the range about ±19 mV at tt, and the inner comparators' steps and range are smaller, the middle one's least |
 | THERM[6:0], SUM[2:0] | output | comparator code and its count, registered on the falling edge |
 
 ## Operation
@@ -96,7 +96,7 @@ generated table (netlist/trim_table.csv, from `make centering`) is:
 
 | corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| code | 27 | 7 | 2 | 59 |
+| code | 27 | 7 | 2 | 58 |
 
 ## Plots
 
@@ -159,9 +159,11 @@ and 65.64 dB from the transient, and the model reads 65.8 to 69.7 dB over the sa
   run. The peak depends on the loop's state at the onset: over twelve onsets the design before
   the present DAC cell read 59.4 to 120.3 % (doc/notes/comparator-offset-trim.md), and the
   present design has been run at one onset only.
-- The offset trim's step follows IB and the preamp, about 1.0 mV at ss, -40 C and 1.7 mV at ff,
-  85 C, so the search reaches -14.3 mV below the balance at the slow cold corner, 3.7 times the
-  offset sigma there (doc/notes/comparator-offset-trim.md).
+- The offset trim's step follows IB and the preamp. At the outermost thresholds (d0 and d6) it
+  is about 1.0 mV at ss, -40 C and 1.7 mV at ff, 85 C, so their search reaches -14.3 mV below the
+  balance at the slow cold corner, 3.7 times the offset sigma there
+  (doc/notes/comparator-offset-trim.md). The inner comparators' steps and reach are smaller, and
+  the middle one's are the least.
 - The supply rejection misses 46 dB in three of ten mismatch samples at ss_cold (43.4 dB at
   worst) (doc/notes/spectrum-dac-transitions.md, doc/notes/bias-supply-rejection.md).
 - The supply rejection misses 46 dB at fs and ff at 85 C and 1.62 V (44.3 and 43.3 dB), where
