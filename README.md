@@ -39,7 +39,7 @@ its schematic. Limits are the specification's; "model" marks a figure of the Pyt
 | longest full-scale run (full_scale_run) | ≤ 4 | 0 | 0 | 0 | 0 | transistors, tone bench |
 | tone gain error (tone_gain) | ≤ 3 % | 0.28 | 0.19 | 0.82 | 0.47 | transistors, tone bench |
 | power while converting (power) | ≤ 7.5 mW | 3.51 | 2.32 | 3.10 | 5.22 | transistors, tone bench; the logic in d_cosim draws none (not yet estimated) |
-| supply rejection at 500 kHz, worst of 10 samples (psrr) | ≥ 46 dB | 46.8 | **43.4** | 46.2 | 49.0 | schematic, psrr bench with the bias cell; ss_cold unmet and listed |
+| supply rejection at 500 kHz, worst of 10 samples (psrr) | ≥ 46 dB | 46.8 | **43.4** | 46.2 | 49.0 | schematic, psrr bench with the bias cell; ss_cold unmet and listed. The extracted first integrator fails 46 dB at every corner (16.1 to 18.4 dB, below) |
 | phase margin, first opamp, differential (pm_diff) | ≥ 55° | 106.2 | 119.2 | 117.8 | 94.5 | schematic, loop1 at the corner's trim code; 113.2, 124.7, 124.1 and 102.3 extracted (`signoff run signoff/integrator1.toml` of the same CI run) |
 | phase margin, first opamp, common mode (pm_cmfb) | ≥ 50° | 67.1 | 69.1 | 69.4 | 64.9 | schematic, loop1 at the corner's trim code |
 | phase margin, second opamp (pm2_diff, pm2_cmfb) | ≥ 55°, ≥ 50° | 86.1, 75.1 | 88.3, 78.8 | 88.0, 76.8 | 83.4, 71.1 | schematic, loop2 with the bias cell |
@@ -82,7 +82,15 @@ search for every mismatch sample. Before the trim, one sample (a comparator draw
 steps beside mid-scale) read 63.1 dB (`doc/notes/model-sndr-offset-draw.md`). With it the 40
 samples read 66.85 to 69.47 dB on the present measure in the CI run above.
 
-The supply rejection misses 46 dB in three of the ten samples at ss_cold (43.4 dB at worst). Before
+The supply rejection fails 46 dB on the extracted first integrator at all four corners, by far
+more than the schematic's margin: the worst of ten samples reads 16.9, 16.1, 16.6 and 17.8 dB at
+tt, ss_cold, ss_hot and ff_hot, and tt without mismatch 17.2 dB (a scratch run of the psrr bench with the first integrator's extracted netlist: `signoff sim` on a copy of signoff/hawcen.toml that gives integrator1 its layout, with the bench's rg_l parameter dropped because an extracted subcircuit takes none, on commit 2efec60's netlists). The layout couples the
+PMOS cascode-gate generator's node gp1, which follows VDDA, into the NMOS source gate line vbn
+with 92 fF against vbn's 20 pF filter, and gn1 into vbpc, IDACP and vbp with 76, 66 and 26 fF
+(read from the extracted netlist). Every sink then moves with the supply, and the DAC's static
+code, with one unit of imbalance, integrates it. The row stays listed.
+
+On the schematic the supply rejection misses 46 dB in three of the ten samples at ss_cold (43.4 dB at worst). Before
 the DAC's steering switches were halved and its sink dummy removed, the worst samples read 49.9,
 47.5, 45.5 and 51.4 dB at the four corners; the change removes devices from every cell, which
 reorders the bench's mismatch draws, so the two sets are not the same draws

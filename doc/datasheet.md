@@ -137,7 +137,8 @@ commit 27859b6 (schematic netlists, transistors unless marked model).
 | quantizer-input peak at -3 dBFS, continuous | 77.7 % | 74.7 % | 83.0 % | 83.4 % | ≤ 100 % |
 | gain error at 250 kHz | 0.28 % | 0.19 % | 0.82 % | 0.47 % | ≤ 3 % |
 | power | 3.51 mW | 2.32 mW | 3.10 mW | 5.22 mW | ≤ 7.5 mW at tt |
-| supply rejection at 500 kHz, worst of 10 samples | 46.8 dB | 43.4 dB | 46.2 dB | 49.0 dB | ≥ 46 dB (unmet at ss_cold, listed) |
+| supply rejection at 500 kHz, worst of 10 samples, schematic | 46.8 dB | 43.4 dB | 46.2 dB | 49.0 dB | ≥ 46 dB (unmet at ss_cold, listed) |
+| the same, extracted first integrator (scratch run, see Known limitations) | 16.9 dB | 16.1 dB | 16.6 dB | 17.8 dB | ≥ 46 dB (unmet, listed) |
 | reference pin current (each) | 0.78 µA | 0.72 µA | 0.68 µA | 0.87 µA | design target ≤ 1 µA |
 | 0 dBFS at 9 MHz, quantizer-input peak, one onset | 71.4 % | | | | project's ≤ 100 % |
 
@@ -164,8 +165,13 @@ and 65.64 dB from the transient, and the model reads 65.8 to 69.7 dB over the sa
   balance at the slow cold corner, 3.7 times the offset sigma there
   (doc/notes/comparator-offset-trim.md). The inner comparators' steps and reach are smaller, and
   the middle one's are the least.
-- The supply rejection misses 46 dB in three of ten mismatch samples at ss_cold (43.4 dB at
-  worst) (doc/notes/spectrum-dac-transitions.md, doc/notes/bias-supply-rejection.md).
+- The supply rejection fails 46 dB on the extracted first integrator at every corner, 16.1 to
+  18.4 dB over ten samples a corner and 17.2 dB at tt without mismatch (a scratch run of the psrr bench with the first integrator's extracted netlist: `signoff sim` on a copy of signoff/hawcen.toml that gives integrator1 its layout, with the bench's rg_l parameter dropped because an extracted subcircuit takes none, on commit 2efec60's netlists). The layout
+  couples the PMOS cascode-gate generator's node gp1, which follows VDDA, into the NMOS source
+  gate line vbn with 92 fF against vbn's 20 pF filter, and gn1 into vbpc, IDACP and vbp with 76,
+  66 and 26 fF, so every sink moves with the supply. The schematic misses 46 dB in three of ten
+  mismatch samples at ss_cold (43.4 dB at worst) (doc/notes/spectrum-dac-transitions.md,
+  doc/notes/bias-supply-rejection.md).
 - The supply rejection misses 46 dB at fs and ff at 85 C and 1.62 V (44.3 and 43.3 dB), where
   the DAC's PMOS source half sets it (doc/notes/bias-supply-rejection.md).
 - The SNDR of the whole modulator on transistors (67.69 dB at tt) has 1.7 dB of margin in one
