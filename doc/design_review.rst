@@ -397,3 +397,10 @@ and from ``signoff sim`` at tt on the schematic, as the notes name them.
        phases gave the same spread under both settings
        (``doc/notes/transient-tolerance.md``).
      - Benches ``tone``, ``tone_full``, ``blocker``, ``spectrum``.
+   * - 7
+     - The spectrum ran at tt only, so a DAC distortion at the slow
+       corners, which the model lacks, would pass unseen.
+     - moderate
+     - Project row ``sndr_transistors_slow`` at ss_cold and ss_hot
+       (``doc/notes/dac-transitions-slow-corners.md``).
+     - Bench ``spectrum``.

@@ -132,7 +132,7 @@ commit 27859b6 (schematic netlists, transistors unless marked model).
 | parameter | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
 | SNDR at -3 dBFS, model with jitter, each sample's trimmed thresholds, DAC units and supply coupling, worst of 10 | 67.25 dB | 66.85 dB | 66.98 dB | 67.34 dB | ≥ 64 dB |
-| SNDR at -3 dBFS, whole modulator on transistors (spectrum, 2048 samples) | 67.69 dB | | | | ≥ 66 dB |
+| SNDR at -3 dBFS, whole modulator on transistors (spectrum, 2048 samples) | 67.69 dB | 68.12 dB | 64.73 dB | | ≥ 66 dB at tt; the project holds 64 dB at ss_cold and ss_hot |
 | front-end noise in 1 MHz, input-referred, .noise with flicker, over the model bench's 10 samples | 48.3 to 49.5 µV | 49.8 to 51.4 µV | 55.9 to 57.3 µV | 46.2 to 47.2 µV | |
 | quantizer-input peak at -3 dBFS, continuous | 77.7 % | 74.7 % | 83.0 % | 83.4 % | ≤ 100 % |
 | gain error at 250 kHz | 0.28 % | 0.19 % | 0.82 % | 0.47 % | ≤ 3 % |
@@ -150,7 +150,9 @@ of the whole modulator on transistors counts the noise in every in-band bin outs
 three. It meets its limit by 1.7 dB in the bench's record, but one record's figure spreads with
 the tone's phase: three 1024-sample records of the same design at other phases read 69.10, 64.05
 and 65.64 dB from the transient, and the model reads 65.8 to 69.7 dB over the same record in its
-10 samples at tt (doc/notes/spectrum-dac-transitions.md).
+10 samples at tt (doc/notes/spectrum-dac-transitions.md). The ss_cold and ss_hot figures of the spectrum
+bench come from `signoff sim` of the spectrum bench at each corner on commit 2efec60's netlists, with third harmonics of -76.6 and -77.2 dBc
+(doc/notes/dac-transitions-slow-corners.md).
 
 ## Known limitations
 
@@ -174,8 +176,11 @@ and 65.64 dB from the transient, and the model reads 65.8 to 69.7 dB over the sa
   doc/notes/bias-supply-rejection.md).
 - The supply rejection misses 46 dB at fs and ff at 85 C and 1.62 V (44.3 and 43.3 dB), where
   the DAC's PMOS source half sets it (doc/notes/bias-supply-rejection.md).
-- The SNDR of the whole modulator on transistors (67.69 dB at tt) has 1.7 dB of margin in one
-  record, less than the spread between records, and it was run at tt only.
+- The SNDR of the whole modulator on transistors has 1.7 dB of margin at tt (67.69 dB) and 0.7 dB
+  at ss_hot (64.73 dB against 64 dB) in one record each, less than the spread between records.
+  The DAC cells' steering nodes, which follow the virtual grounds through switches in triode,
+  leave an in-band error near -73 dBc at the slow corners
+  (doc/notes/dac-transitions-slow-corners.md).
 - The first integrator's virtual grounds carry 166 and 174 fF of wiring in its layout, and the
   whole modulator is still simulated with the schematic. The DAC array is drawn in
   one-dimensional lines.
