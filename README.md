@@ -33,9 +33,9 @@ its schematic. Limits are the specification's; "model" marks a figure of the Pyt
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| SNDR with every impairment, worst of 10 samples (sndr) | ≥ 64 dB | 67.25 | 66.85 | 66.98 | 67.34 | model, each sample's own trimmed thresholds, DAC units and supply coupling |
+| SNDR with every impairment, worst of 10 samples (sndr) | ≥ 64 dB | 67.25 | 66.85 | 66.98 | 67.34 | model, each sample's own trimmed thresholds, DAC units and supply coupling; 66.98, 66.69, 66.76 and 67.38 in the CI run of commit 1bfba2e |
 | SNDR, -3 dBFS, whole modulator (sndr_transistors) | ≥ 66 dB | 67.69 | | | | transistors, spectrum bench (2048 samples), with the front end's noise from .noise |
-| the same at the slow corners (sndr_transistors_slow, the project's row) | ≥ 64 dB | | 68.12 | 64.73 | | transistors, spectrum bench; `signoff sim` of the spectrum bench at each corner on commit 2efec60's netlists |
+| the same at the slow corners (sndr_transistors_slow, the project's row) | ≥ 64 dB | | 68.12 | 64.73 | | transistors, spectrum bench, the CI run of commit 1bfba2e |
 | continuous quantizer-input peak, -3 dBFS (quantizer_range) | ≤ 100 % | 77.7 | 74.7 | 83.0 | 83.4 | transistors, tone bench |
 | longest full-scale run (full_scale_run) | ≤ 4 | 0 | 0 | 0 | 0 | transistors, tone bench |
 | tone gain error (tone_gain) | ≤ 3 % | 0.28 | 0.19 | 0.82 | 0.47 | transistors, tone bench |
@@ -78,9 +78,10 @@ more 1024-sample records of the same design read 69.10, 64.05 and 65.64 dB from 
 spread.
 
 The project holds the whole modulator on transistors to the specification's 64 dB at ss_cold and
-ss_hot as well (sndr_transistors_slow), because the model, which reads 66.85 and 66.98 dB there at
-worst, has no distortion term. The spectrum bench reads 68.12 and 64.73 dB, 69.46 and 65.45 dB
-from the transient, with third harmonics of -76.6 and -77.2 dBc (`signoff sim` of the spectrum bench at each corner on commit 2efec60's netlists). The
+ss_hot as well (sndr_transistors_slow), because the model, which reads 66.69 and 66.76 dB there at
+worst in the CI run of commit 1bfba2e, has no distortion term. In that run the spectrum bench reads 68.12 and
+64.73 dB, 69.46 and 65.45 dB from the transient; a `signoff sim` of the same netlists gave the
+same figures and third harmonics of -76.6 and -77.2 dBc. The
 margin at ss_hot is 0.7 dB, within a record's spread. The DAC cells' transition error, measured
 through probes at the virtual grounds, stays 7 to 9 dB under each record's noise at every corner,
 with its third harmonic near -75 dBc (`doc/notes/dac-transitions-slow-corners.md`).
@@ -171,7 +172,10 @@ tolerance to 1 for decks that hold XSPICE devices; eight tone onsets and four sp
 gave the same spread under both settings (`doc/notes/transient-tolerance.md`,
 `doc/notes/transient-step.md`). The `.ci/run` on a clean clone of commit 27859b6, with an empty
 HOME and nothing else running, took 32 minutes on 8 cores. The hawcen spec phase took 1450 s of
-wall time.
+wall time. With the spectrum bench at the two slow corners added, the `.ci/run` on a clean clone
+of commit 1bfba2e (empty HOME, nothing else running) exited 0 in 64 minutes on 8 cores and used
+302 minutes of CPU, above the 12000 s of CPU that lets a 2-core machine finish within CI's
+120 minutes; its hawcen spec phase took 3730 s of wall time.
 
 CPU of each run in that CI run (`cpu_s`):
 
@@ -181,6 +185,6 @@ CPU of each run in that CI run (`cpu_s`):
 | tone_full | as tone, 0 dBFS | 170 s |
 | blocker | reset, 1 µs settling, 2 µs: 206 periods | 113 s |
 | spectrum | reset, 2 µs settling, 2048 samples: 2190 periods | 1184 s |
-| spectrum at ss_cold and ss_hot | as spectrum | 3068 and 3062 s (`signoff sim` on commit 2efec60's netlists, machine otherwise loaded) |
+| spectrum at ss_cold and ss_hot | as spectrum | 2665 and 2663 s (CI run of commit 1bfba2e, where the tt spectrum took 2898 s and the whole `.ci/run` 64 minutes on 8 cores, 302 minutes of CPU) |
 | model, each sample | block runs, offset search, threshold ramp, 2^16 model periods | 48 to 112 s, 2219 s over the 40 |
 

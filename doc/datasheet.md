@@ -151,8 +151,8 @@ three. It meets its limit by 1.7 dB in the bench's record, but one record's figu
 the tone's phase: three 1024-sample records of the same design at other phases read 69.10, 64.05
 and 65.64 dB from the transient, and the model reads 65.8 to 69.7 dB over the same record in its
 10 samples at tt (doc/notes/spectrum-dac-transitions.md). The ss_cold and ss_hot figures of the spectrum
-bench come from `signoff sim` of the spectrum bench at each corner on commit 2efec60's netlists, with third harmonics of -76.6 and -77.2 dBc
-(doc/notes/dac-transitions-slow-corners.md).
+bench come from the CI run of commit 1bfba2e (a `signoff sim` of the same netlists gave the same
+figures and third harmonics of -76.6 and -77.2 dBc, doc/notes/dac-transitions-slow-corners.md).
 
 ## Known limitations
 
