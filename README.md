@@ -79,10 +79,10 @@ spread.
 
 The project holds the whole modulator on transistors to the specification's 64 dB at ss_cold and
 ss_hot as well (sndr_transistors_slow), because the model, which reads 66.69 and 66.76 dB there at
-worst in the CI run of commit 1bfba2e, has no distortion term. In that run the spectrum bench reads 68.12 and
-64.73 dB, 69.46 and 65.45 dB from the transient; a `signoff sim` of the same netlists gave the
-same figures and third harmonics of -76.6 and -77.2 dBc. The
-margin at ss_hot is 0.7 dB, within a record's spread. The DAC cells' transition error, measured
+worst in the CI run of commit 1bfba2e, has no distortion term. In that run the spectrum bench
+reads 68.12 and 64.73 dB, 69.46 and 65.45 dB from the transient; a `signoff sim` of the same
+netlists gave the same figures and third harmonics of -76.6 and -77.2 dBc. The margin at ss_hot
+is 0.7 dB, within a record's spread. The DAC cells' transition error, measured
 through probes at the virtual grounds, stays 7 to 9 dB under each record's noise at every corner,
 with its third harmonic near -75 dBc (`doc/notes/dac-transitions-slow-corners.md`).
 
@@ -92,16 +92,18 @@ search for every mismatch sample. Before the trim, one sample (a comparator draw
 steps beside mid-scale) read 63.1 dB (`doc/notes/model-sndr-offset-draw.md`). With it the 40
 samples read 66.85 to 69.47 dB on the present measure in the CI run above.
 
-The supply rejection fails 46 dB on the extracted first integrator at all four corners, by far
-more than the schematic's margin: the worst of ten samples reads 16.9, 16.1, 16.6 and 17.8 dB at
-tt, ss_cold, ss_hot and ff_hot, and tt without mismatch 17.2 dB (a scratch run of the psrr bench with the first integrator's extracted netlist: `signoff sim` on a copy of signoff/hawcen.toml that gives integrator1 its layout, with the bench's rg_l parameter dropped because an extracted subcircuit takes none, on commit 2efec60's netlists). The layout couples the
-PMOS cascode-gate generator's node gp1, which follows VDDA, into the NMOS source gate line vbn
+The supply rejection fails 46 dB on the extracted first integrator at all four corners, far
+beyond the schematic's margin: the worst of ten samples reads 16.9, 16.1, 16.6 and 17.8 dB at
+tt, ss_cold, ss_hot and ff_hot, and tt without mismatch 17.2 dB. These come from a scratch run of
+the psrr bench on commit 2efec60's netlists: `signoff sim` on a copy of signoff/hawcen.toml that
+gives integrator1 its layout, with the bench's rg_l parameter dropped because an extracted
+subcircuit takes none. The layout couples the PMOS cascode-gate generator's node gp1, which follows VDDA, into the NMOS source gate line vbn
 with 92 fF against vbn's 20 pF filter, and gn1 into vbpc, IDACP and vbp with 76, 66 and 26 fF
 (read from the extracted netlist). Every sink then moves with the supply, and the DAC's static
 code, with one unit of imbalance, integrates it. The row stays listed.
 
-On the schematic the supply rejection misses 46 dB in three of the ten samples at ss_cold (43.4 dB at worst). Before
-the DAC's steering switches were halved and its sink dummy removed, the worst samples read 49.9,
+On the schematic the supply rejection misses 46 dB in three of the ten samples at ss_cold (43.4 dB
+at worst). Before the DAC's steering switches were halved and its sink dummy removed, the worst samples read 49.9,
 47.5, 45.5 and 51.4 dB at the four corners; the change removes devices from every cell, which
 reorders the bench's mismatch draws, so the two sets are not the same draws
 (`doc/notes/spectrum-dac-transitions.md`, `doc/notes/bias-supply-rejection.md`).
@@ -185,6 +187,6 @@ CPU of each run in that CI run (`cpu_s`):
 | tone_full | as tone, 0 dBFS | 170 s |
 | blocker | reset, 1 µs settling, 2 µs: 206 periods | 113 s |
 | spectrum | reset, 2 µs settling, 2048 samples: 2190 periods | 1184 s |
-| spectrum at ss_cold and ss_hot | as spectrum | 2665 and 2663 s (CI run of commit 1bfba2e, where the tt spectrum took 2898 s and the whole `.ci/run` 64 minutes on 8 cores, 302 minutes of CPU) |
+| spectrum at ss_cold and ss_hot | as spectrum | 2665 and 2663 s (CI run of commit 1bfba2e, where the tt spectrum took 2898 s) |
 | model, each sample | block runs, offset search, threshold ramp, 2^16 model periods | 48 to 112 s, 2219 s over the 40 |
 

@@ -150,8 +150,8 @@ of the whole modulator on transistors counts the noise in every in-band bin outs
 three. It meets its limit by 1.7 dB in the bench's record, but one record's figure spreads with
 the tone's phase: three 1024-sample records of the same design at other phases read 69.10, 64.05
 and 65.64 dB from the transient, and the model reads 65.8 to 69.7 dB over the same record in its
-10 samples at tt (doc/notes/spectrum-dac-transitions.md). The ss_cold and ss_hot figures of the spectrum
-bench come from the CI run of commit 1bfba2e (a `signoff sim` of the same netlists gave the same
+10 samples at tt (doc/notes/spectrum-dac-transitions.md). The ss_cold and ss_hot figures of the
+spectrum bench come from the CI run of commit 1bfba2e (a `signoff sim` of the same netlists gave the same
 figures and third harmonics of -76.6 and -77.2 dBc, doc/notes/dac-transitions-slow-corners.md).
 
 ## Known limitations
@@ -168,9 +168,9 @@ figures and third harmonics of -76.6 and -77.2 dBc, doc/notes/dac-transitions-sl
   (doc/notes/comparator-offset-trim.md). The inner comparators' steps and reach are smaller, and
   the middle one's are the least.
 - The supply rejection fails 46 dB on the extracted first integrator at every corner, 16.1 to
-  18.4 dB over ten samples a corner and 17.2 dB at tt without mismatch (a scratch run of the psrr bench with the first integrator's extracted netlist: `signoff sim` on a copy of signoff/hawcen.toml that gives integrator1 its layout, with the bench's rg_l parameter dropped because an extracted subcircuit takes none, on commit 2efec60's netlists). The layout
-  couples the PMOS cascode-gate generator's node gp1, which follows VDDA, into the NMOS source
-  gate line vbn with 92 fF against vbn's 20 pF filter, and gn1 into vbpc, IDACP and vbp with 76,
+  18.4 dB over ten samples a corner and 17.2 dB at tt without mismatch (a scratch run of the psrr
+  bench on the extracted netlist of commit 2efec60, described in the README). The layout couples
+  the PMOS cascode-gate generator's node gp1, which follows VDDA, into the NMOS source gate line vbn with 92 fF against vbn's 20 pF filter, and gn1 into vbpc, IDACP and vbp with 76,
   66 and 26 fF, so every sink moves with the supply. The schematic misses 46 dB in three of ten
   mismatch samples at ss_cold (43.4 dB at worst) (doc/notes/spectrum-dac-transitions.md,
   doc/notes/bias-supply-rejection.md).
