@@ -179,8 +179,8 @@ figures and third harmonics of -76.6 and -77.2 dBc, doc/notes/dac-transitions-sl
 - The SNDR of the whole modulator on transistors has 1.7 dB of margin at tt (67.69 dB) and 0.7 dB at
   ss_hot (64.73 dB against 64 dB) in one record each, less than the spread between records. The DAC
   cells' steering nodes, which follow the virtual grounds through switches in triode, leave an
-  in-band error near -73 dBc at the slow corners; in one 1024-sample scratch record at ss_cold the
-  design read 67.22 dB and the same loop with ideal current steering 69.18 dB
+  in-band error near -73 dBc at the slow corners; in one 1024-sample scratch record at ss_cold on
+  the schematic the design read 67.22 dB and the same loop with ideal current steering 69.18 dB
   (doc/notes/dac-transitions-slow-corners.md).
 - The first integrator's virtual grounds carry 166 and 174 fF of wiring in its layout, and the
   whole modulator is still simulated with the schematic. The DAC array is drawn in

@@ -71,7 +71,8 @@ The edges do not matter, so the charge is that of the steering nodes and not of 
 overlap. Every smaller node lowers the error, but each change to the source half, and even the
 sink's, moves the supply rejection of sample 4 at ss_hot, which holds 46 dB by 0.2 dB today. The
 last variant keeps every corner's supply rejection at or above today's, but takes only 2 dB off an
-error that is not what limits the figure, at the price of a new layout, so it was not adopted.
+error that lies 7 to 9 dB under the records' noise, at the price of a new layout, so it was not
+adopted.
 
 ## The report's comparison with an ideal cell
 The report replaced each cell by ideal current steering. The same was run here on a scratch copy
@@ -108,17 +109,19 @@ the steering node off the virtual grounds is what removes the error. Its supply 
 fails. AC probes at 500 kHz in the psrr deck without mismatch show why: the switch now sits between
 nodes that follow VDDA, with its gate on a rail that does not, and the unit's drain has no cascode
 of its own. The on switch's channel couples the ripple into the on side (the dummies cancel that
-part), and the short cascode's drain-induced shift (3.6 % of the ripple at W=4 L=0.5, 3.7 % at W=4
-L=1) and the switch's on-resistance, which moves with its gate voltage, leave 3 to 5 % of the ripple
-across the unit. 82 mV above its saturation voltage the unit's output conductance is 0.79 uS at
-ff_hot, so each cell puts 30 to 46 nA per volt of ripple into its on side (ff_hot and ss_hot). Long
-cascodes (B) cut that, but their source node, larger and on a bleed of 1/16, settles over several
-periods (about 10 ns by its capacitance and the bleed's transconductance) and the error returns. Nor
-do long cascodes restore the supply rejection by themselves: at ss_hot alone, A with cascodes of W=8
-L=2 or W=16 L=2 and bleeds of 1/8 read 41.4 and 42.9 dB at worst, with the source switches and their
-dummies at W=16 41.1 dB, with the sink's at W=8 41.7 dB, and without the source dummies 33.5 dB; C's
-gate line removed the switch's part and left the cascodes' and the NMOS sink switches', which sit
-with their gates at VDDA.
+part), and the short cascode's drain-induced shift and the switch's on-resistance, which moves with
+its gate voltage, leave 3 to 5 % of the ripple across the unit. In a first cell of this kind
+(cascodes W=4 L=0.5, switches W=1, at ff_hot) the cascode's shift was 3.6 % of the ripple, the unit
+saw 5.1 %, and 82 mV above its saturation voltage the unit's output conductance was 0.79 uS, so each
+cell put 46 nA per volt of ripple into its on side; in C at ss_hot (cascodes W=4 L=1) the shift was
+3.7 % and the on side took 32 nA per volt in phase with the ripple. Long cascodes (B) cut that, but
+their source node, larger and on a bleed of 1/16, settles over several periods (about 10 ns by its
+capacitance and the bleed's transconductance) and the error returns. Nor do long cascodes restore
+the supply rejection by themselves: at ss_hot alone, A with cascodes of W=8 L=2, W=16 L=2 or W=4 L=2
+and bleeds of 1/8 read 41.4, 42.9 and 35.9 dB at worst, and on the W=8 L=2 cascodes, with the source
+switches and their dummies at W=16 41.1 dB, with the sink's at W=8 41.7 dB, and without the source
+dummies 33.5 dB; C's gate line removed the switch's part and left the cascodes' and the NMOS sink
+switches', which sit with their gates at VDDA.
 
 D keeps the cell's order. Its switches at L=0.35 have an intrinsic gain near 6, so the steering node
 follows the supply at 0.85 and the virtual grounds by about the same sixth: the fit's term from the
